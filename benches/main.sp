@@ -1,0 +1,35 @@
+fanrect main: output voltage into 120 kohm at -10 dBm
+*----------------------------------------------------------------------
+* main.sp  whole macro driving 120 kohm from RF
+*----------------------------------------------------------------------
+
+.include spice/fanrect.spice
+.include benches/match.spice
+
+* macro and source
+xdut  rf vstore vout pd pgood 0  fanrect
+xmatch rf 0  fanrect_match pin={pin} freq={freq}
+
+* load and PD driver
+rload vout  0     120k
+vpd   pddrv 0     0
+rpd   pddrv pd    10k
+
+* preset
+* VSTORE starts at 1.30 V plus the switch drop at 10.8 uA, and every
+* other node comes from the operating point with PGOOD high.
+.ic      v(vstore)=1.305
+.nodeset v(pgood)=1.305 v(vout)=1.30
+
+.save v(vout) v(vstore)
+.tran {1/(40*freq)} {4000/freq} {3400/freq} {1/(40*freq)}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata main.dat v(vout) v(vstore)
+.endc
+
+.end
