@@ -36,5 +36,5 @@ signoff:
 #----------------------------------------------------------------------
 
 pce:
-	signoff sim signoff/fanrect.toml harvest --corner $(CORNER) \
+	signoff sim signoff/fanrect.toml harvest --corner $(CORNER) --samples 0 -j 1 \
 	    --at pin=$(PIN) --at vdd=$(VDD) --at closed=$(CLOSED) $(TEMP_AT)
