@@ -1,0 +1,37 @@
+fanrect clamp: limiter current against VSTORE
+*----------------------------------------------------------------------
+* clamp.sp  limiter alone on a swept VSTORE
+*----------------------------------------------------------------------
+* A DC sweep from 0 V is used, not single operating points, because the
+* divider runs at tens of picoamperes at the slow cold corner and a cold
+* operating point can settle on a false state there. The current is read
+* from the drop across the 10 ohm source resistance.
+
+* limiter and store
+xlim   vstore 0  fanrect_limiter
+xstore vstore 0  fanrect_store
+
+* swept source
+vsup   src    0       0
+rsup   src    vstore  10
+
+.control
+set num_threads=1
+dc vsup 0 3.1 2m
+let ilim = (v(src) - v(vstore)) / 10
+meas dc i150 find ilim when v(vstore)=1.5
+meas dc i160 find ilim when v(vstore)=1.6
+meas dc v500 find v(vstore) when ilim=5e-4 cross=1
+meas dc i300 find ilim when v(vstore)=3.0
+
+let i150_na  = 1e9 * i150
+let i160_na  = 1e9 * i160
+let v500ua_v = v500
+let i300_ma  = 1e3 * i300
+echo "i150_na = $&i150_na"
+echo "i160_na = $&i160_na"
+echo "v500ua_v = $&v500ua_v"
+echo "i300_ma = $&i300_ma"
+.endc
+
+.end

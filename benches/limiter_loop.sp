@@ -1,0 +1,127 @@
+fanrect limiter_loop: phase margin of the shunt limiter loop
+*----------------------------------------------------------------------
+* limiter_loop.sp  Tian double injection at the shunt gate
+*----------------------------------------------------------------------
+* VSTORE carries the rectifier, the store and the limiter. The detector
+* and the switch are left out because their hysteresis gives the solver
+* false operating points here, and they add only about 1 uA and a few
+* tens of fF to VSTORE. The loop is broken between the limiter's driver
+* node (drive) and the shunt gate (gate) by the limiter's own probe pair,
+* vprobe (0 V in series) and iprobe (0 A into gate), which only this
+* bench excites.
+*
+*   run 1, vprobe ac 1:  V1 = v(gate)
+*   run 2, iprobe ac 1:  I2 = i(vprobe)
+*   T = (I2 - V1) / (V1 - I2 - 1)
+*
+* The phase margin is taken at every downward crossing of 0 dB and the
+* smallest is printed. A loop that never reaches unity prints 180.
+
+.include benches/match.spice
+
+* blocks, RF source off
+* Only the match network matters here. The operating point and the ac
+* runs see its sine source as 0 V, so pin is a placeholder.
+xrect  rf vstore 0  fanrect_rectifier
+xstore vstore 0     fanrect_store
+xlimit vstore 0     fanrect_limiter
+xmatch rf 0  fanrect_match pin=-100 freq={freq}
+
+* clamp current
+* The limiter settles on its clamp only through its own slow loop, and a
+* solver that starts cold on that loop can land on a false state at the
+* slow cold corner. So the clamp current is fed from a source held at the
+* clamp level through a large ideal inductor. The inductor is a short
+* for the operating point and open for the ac runs, so the loop sees
+* VSTORE driven by a pure current, as from a current source.
+.param  vhold = 1.7
+vfeed  feed  0       {vhold}
+lfeed  feed  vstore  1meg
+.csparam iset = {iclamp}
+
+* The divider carries tens of picoamperes at the slow cold corner, close
+* to the default current tolerance, and Newton can stall there. The
+* transient fallback would then leave VSTORE floating behind the
+* inductor, so the solver gets a finer tolerance, a higher iteration
+* limit and the divider taps as a starting point. A run whose current
+* misses iclamp by more than 10 % prints no figure.
+.options itl1=1000 abstol=1e-15
+.nodeset v(xlimit.n1)={vhold/4} v(xlimit.n2)={vhold/2} v(xlimit.n3)={3*vhold/4}
+
+.control
+set num_threads=1
+
+* clamp level for the set current, from a sweep of the held level
+dc vfeed 1.0 2.4 1m
+let ifeed = -i(vfeed)
+meas dc vclamp find v(vstore) when ifeed=$&iset cross=1
+alterparam vhold = $&vclamp
+reset
+op
+let vstore_v = v(vstore)
+let iclamp_ua = -1e6 * i(vfeed)
+echo "vstore_v = $&vstore_v"
+echo "iclamp_ua = $&iclamp_ua"
+let valid = 0
+let ierr = abs(iclamp_ua / (1e6 * iset) - 1)
+if vstore_v > 1.0
+  if vstore_v < 3.0
+    if ierr < 0.1
+      let valid = 1
+    end
+  end
+end
+
+* run 1, voltage injection
+alter @v.xlimit.vprobe[acmag] = 1
+alter @i.xlimit.iprobe[acmag] = 0
+ac dec 20 10 10g
+let v1 = v(xlimit.gate)
+
+* run 2, current injection
+alter @v.xlimit.vprobe[acmag] = 0
+alter @i.xlimit.iprobe[acmag] = 1
+ac dec 20 10 10g
+let i2 = i(v.xlimit.vprobe)
+let loop = (i2 - ac1.v1) / (ac1.v1 - i2 - 1)
+let gain_db = db(loop)
+let phase_deg = 180 / pi * cph(loop)
+
+* smallest margin over the downward unity crossings
+let pm_deg = 180
+let npts = length(gain_db)
+let k = 1
+while k < npts
+  if gain_db[k-1] > 0
+    if gain_db[k] <= 0
+      let frac = gain_db[k-1] / (gain_db[k-1] - gain_db[k])
+      let ph = phase_deg[k-1] + frac * (phase_deg[k] - phase_deg[k-1])
+      let margin = 180 + ph
+      while margin > 180
+        let margin = margin - 360
+      end
+      while margin <= -180
+        let margin = margin + 360
+      end
+      let fcross = frequency[k-1] + frac * (frequency[k] - frequency[k-1])
+      echo "crossing_hz = $&fcross"
+      if margin < pm_deg
+        let pm_deg = margin
+      end
+    end
+  end
+  let k = k + 1
+end
+
+let dc_gain_db = gain_db[0]
+echo "dc_gain_db = $&dc_gain_db"
+
+* no figure at all from a run without a clamp level
+if op1.valid > 0
+  echo "pm_deg = $&pm_deg"
+else
+  echo "no clamp level, pm_deg not printed"
+end
+.endc
+
+.end

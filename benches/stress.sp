@@ -1,0 +1,75 @@
+fanrect stress: largest rectifier device voltage from an empty store
+*----------------------------------------------------------------------
+* stress.sp  0 dBm cold start, unloaded, 800 RF cycles
+*----------------------------------------------------------------------
+* Every node starts at 0 V and the source starts at t = 0, so the run
+* covers the fast climb of VSTORE and the limiter's turn-on as well as
+* the clamped state. Each diode has three terminal pairs (anode,
+* cathode, well), and the figure is the largest of the 18 over the run.
+
+.include spice/fanrect.spice
+.include benches/match.spice
+
+* macro and source
+xdut   rf vstore vout pd pgood 0  fanrect
+xmatch rf 0  fanrect_match pin={pin} freq={freq}
+
+* PD held low through its driver, VOUT open
+vpd    pddrv 0     0
+rpd    pddrv pd    10k
+
+.save v(xdut.xrect.s1) v(xdut.xrect.s2) v(xdut.vstore_core) v(vstore)
++     v(xdut.xrect.x1.mid) v(xdut.xrect.x2.mid) v(xdut.xrect.x3.mid)
++     v(xdut.xrect.x1.nw1) v(xdut.xrect.x1.nw2) v(xdut.xrect.x2.nw1)
++     v(xdut.xrect.x2.nw2) v(xdut.xrect.x3.nw1) v(xdut.xrect.x3.nw2)
+.tran {1/(40*freq)} {800/freq} 0 {1/(40*freq)} uic
+.csparam tstop = {800/freq}
+
+.control
+set num_threads=1
+run
+
+* stage k: input, middle node, output, wells
+let in1  = 0 * time
+let in2  = v(xdut.xrect.s1)
+let in3  = v(xdut.xrect.s2)
+let out1 = v(xdut.xrect.s1)
+let out2 = v(xdut.xrect.s2)
+let out3 = v(xdut.vstore_core)
+
+* diode 1 is input -> mid on well nw1, diode 2 is mid -> output on nw2
+let mid1 = v(xdut.xrect.x1.mid)
+let mid2 = v(xdut.xrect.x2.mid)
+let mid3 = v(xdut.xrect.x3.mid)
+let wa1  = v(xdut.xrect.x1.nw1)
+let wa2  = v(xdut.xrect.x2.nw1)
+let wa3  = v(xdut.xrect.x3.nw1)
+let wb1  = v(xdut.xrect.x1.nw2)
+let wb2  = v(xdut.xrect.x2.nw2)
+let wb3  = v(xdut.xrect.x3.nw2)
+
+let vmax_v = 0
+foreach k 1 2 3
+  let pairmax = vecmax(abs(in$k - mid$k))
+  let pairmax = max(pairmax, vecmax(abs(in$k - wa$k)))
+  let pairmax = max(pairmax, vecmax(abs(mid$k - wa$k)))
+  let pairmax = max(pairmax, vecmax(abs(mid$k - out$k)))
+  let pairmax = max(pairmax, vecmax(abs(mid$k - wb$k)))
+  let pairmax = max(pairmax, vecmax(abs(out$k - wb$k)))
+  echo "stage$k = $&pairmax"
+  let vmax_v = max(vmax_v, pairmax)
+end
+
+let vstore_peak_v = vecmax(v(vstore))
+echo "vstore_peak_v = $&vstore_peak_v"
+
+* no figure from a run that stopped early
+let tend = time[length(time) - 1]
+if tend > 0.999 * tstop
+  echo "vmax_v = $&vmax_v"
+else
+  echo "run stopped at $&tend s, vmax_v not printed"
+end
+.endc
+
+.end

@@ -1,0 +1,130 @@
+..
+   ----------------------------------------------------------------------
+   design_failures.rst  design failures met and their fixes
+   ----------------------------------------------------------------------
+
+=======================
+fanrect design failures
+=======================
+
+Each note gives a failure seen in simulation while the first cut was
+built, its cause and the fix that the design now carries. Every figure is
+from the schematic.
+
+1 Rectifier
+===========
+
+1.1 Pass device wired backwards
+-------------------------------
+
+The first draft of fanrect_stage had the pass PMOS's drain and source
+exchanged, so the device was not the diode-connected pass that the
+architecture calls for. The source is now at the anode, and the gate and
+drain are at the cathode.
+
+1.2 Well junction model refused
+-------------------------------
+
+The n-well-to-substrate junction was first written as the kit's ddnwpsub
+diode. The sign-off tool does not accept ddnwpsub as a kit device
+("no .subckt ddnwpsub"). Each well is now an isolbox with its isolated
+p-well pin tied to the well, which shorts the inner junction and leaves
+the same ddnwpsub junction from the well to the substrate.
+
+1.3 Stage bench read the wrong current
+--------------------------------------
+
+The held output source of the stage under test also fed the next stage,
+so the bench read a net current near zero. A zero-volt sense source now
+sits between the stage and its held node, and the sign of the RF probe
+current was corrected.
+
+1.4 Detector presets lost in the harvest bench
+----------------------------------------------
+
+With .nodeset on PGOOD and the Schmitt output, the operating point of the
+harvest bench failed and ngspice fell back to a transient operating
+point. That left PGOOD low and VOUT at 0.76 V, so the switch state moved
+inside the window. The presets are now given with .ic, which holds them
+through the operating point.
+
+1.5 Limiter shunt left on at the slow corner
+--------------------------------------------
+
+The operating point of the rectifier with the limiter needed more than
+ngspice's default 100 iterations at the slow corner in the sensitivity
+run. The transient fallback left the shunt on, and the store drew
+-618 uA. The configuration now raises itl1 to 1000 for every bench.
+
+2 Power-good detector
+=====================
+
+2.1 CMOS Schmitt read the tap as high
+-------------------------------------
+
+A plain CMOS Schmitt inverter on the tap of a divider with a diode at
+its foot read high at every VSTORE, at tap ratios of 0.4, 0.6 and 0.8.
+The tap never falls below the foot voltage, about one NMOS threshold,
+which lies above the inverter's switching point of about half VSTORE.
+The Schmitt stage now compares the tap device's current with copies of
+the foot current.
+
+2.2 False PGOOD from a starved mirror
+-------------------------------------
+
+The first current comparator took its reference through the PMOS mirror,
+which runs out of headroom at low VSTORE, and PGOOD read high below
+0.68 V at the slow corner. The tap signal now goes through the mirror and
+the reference is taken as direct NMOS copies, so a starved mirror can
+only weaken the signal.
+
+2.3 Rising threshold spread over the resistor corners
+-----------------------------------------------------
+
+With an all-rhigh divider the rising threshold spread from 1.215 V (slow)
+to 1.54 V (fast). It moved by 0.165 V at 85 C and by 0.105 V at the
+low-resistance corner. Half of the lower leg is now rppd, whose opposite
+temperature coefficient cancels the comparator's drift, and the rising
+threshold lies at 1.315 to 1.32 V over the three corners in DC sweeps.
+
+2.4 Slow wake from large devices
+--------------------------------
+
+Large devices chosen for matching put 0.8 pF on the mirror node and
+0.3 pF on the tap, and the wake took 2500 cycles. The devices were made
+smaller.
+
+2.5 Slow wake from balanced divider capacitors
+----------------------------------------------
+
+Speed-up capacitors sized to C_top R_top = C_bottom R_bottom gave a wake
+of 736 to 1300 cycles. The foot diode absorbs the capacitive step, and
+the tap then recovers only at the divider's own time constant. The lower
+capacitor is now 0.6 pF and the upper one 0.29 pF. A PD release at
+1.30 V still gives no false PGOOD at the three corners.
+
+2.6 False PGOOD during a VSTORE ramp below 0.52 V
+-------------------------------------------------
+
+The ramp bench showed PGOOD high at VSTORE from 0.30 to 0.52 V. The
+header is off below about 0.5 V and the gates are too slow to follow
+the ramp, so the outputs rest near half VSTORE. PGOOD is now a NOR of
+the Schmitt output and the inverted divider top, with 38 fF from PGOOD
+to VSS to hold it low below about 0.45 V.
+
+2.7 Mismatch spread of the thresholds
+-------------------------------------
+
+The first sizes gave a mismatch sigma of 51 mV on the rising and 61 mV
+on the falling threshold at typical, and 2 of 30 falling thresholds at
+0.785 V. The foot and reference devices are now 2 um long, the mirror
+3 by 3 um, and the hysteresis smaller, which gives 27 and 32 mV.
+
+2.8 Time-step stall at a PGOOD edge
+-----------------------------------
+
+About one pgood run in twenty stopped with "timestep too small" on node
+top at a PGOOD edge, with the upper rhigh segment's model implicated.
+Tighter tolerances, trapezoidal integration and several circuit changes
+only moved the stall to other samples. The pgood bench now caps the step
+at 20 ns and carries the storage capacitor on VSTORE.
