@@ -22,6 +22,18 @@ rpd      pdrive pd     10k
 * operating point that ngspice falls back to lost both presets.
 .ic      v(vout)={vdd} v(pgood)={closed * vdd} v(xdut.xpgood.trip)={(1 - closed) * vdd}
 
+* The chain starts at its settled levels with RF. Its operating point
+* without RF leaves the inner stage outputs near 0.2 V, and at -12 dBm
+* at the slow corner the pump then needs about 600 of the 300 cycles to
+* charge the hold capacitors.
+.ic v(xdut.xrect.s1)={vdd/3} v(xdut.xrect.s2)={2*vdd/3}
++   v(xdut.xrect.x1.mid)={vdd/6} v(xdut.xrect.x2.mid)={vdd/2} v(xdut.xrect.x3.mid)={5*vdd/6}
+
+* The limiter's divider runs at picoamperes at the slow corner, and
+* without a start at its taps Newton fails there. The transient fallback
+* then leaves the trip stage in a false tripped state.
+.nodeset v(xdut.xlimit.n1)={vdd/4} v(xdut.xlimit.n2)={vdd/2} v(xdut.xlimit.n3)={3*vdd/4}
+
 .tran {1 / (60 * freq)} {300 / freq} 0 {1 / (60 * freq)}
 
 .control

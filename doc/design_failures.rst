@@ -128,3 +128,87 @@ top at a PGOOD edge, with the upper rhigh segment's model implicated.
 Tighter tolerances, trapezoidal integration and several circuit changes
 only moved the stall to other samples. The pgood bench now caps the step
 at 20 ns and carries the storage capacitor on VSTORE.
+
+3 Limiter
+=========
+
+3.1 Divider lost in the minimum conductance
+-------------------------------------------
+
+A divider of nine hv PMOS diodes ran at femtoamperes at ss, -20 C, where
+ngspice's minimum conductance swamped it, and the solver found a false
+trip at 1.07 V. The divider is now four lv PMOS diodes at picoamperes,
+and a tail-biased pair compares two of its taps.
+
+3.2 Shunt on through a five-transistor comparator
+-------------------------------------------------
+
+A five-transistor comparator leaked 0.8 uA at ff, 85 C and 1.6 V, because
+its low output rests at the tail node (0.2 to 0.4 V) and the shunt
+conducted. The comparator is now symmetric, with an NMOS output mirror.
+
+3.3 No trip below 2.2 V
+-----------------------
+
+With taps at 0.6 and 0.4 of VSTORE, body effect at the raised tail node
+widened the hv to lv gate-voltage difference, and the limiter did not
+trip below 2.2 V. The taps are now at VSTORE / 2 and VSTORE / 4, and the
+trip is set by the width ratio of the pair.
+
+3.4 Taps lagging on fast edges
+------------------------------
+
+The gate loads on the divider taps made them lag by 17 % on fast edges,
+and VSTORE ran to 2.3 V at power-up. A 150 fF cap_cmim now sits across
+each diode, with a balancing capacitor on the middle tap and a smaller
+tail gate.
+
+3.5 Start stalled at -10 dBm
+----------------------------
+
+A cold start at -10 dBm stalled at 0.9 to 1.1 V, because the feed-forward
+capacitor lifted the shunt gate while the comparator had too little
+headroom to hold it down. A power-up boost of the tail was added, the
+feed-forward capacitor was cut from 54 to 24 fF, and the pull-down
+mirror is now 1:2.
+
+3.6 Phase margin at fast and 10 uA
+----------------------------------
+
+A 1:4 pull-down mirror with the smaller feed-forward capacitor moved the
+loop zero up, and the phase margin at fast and 10 uA fell to 42 deg. The
+mirror is now 1:2 and the pair resized, which gives 53 deg. Halving the
+tail instead raised the power-up peak of VSTORE by 0.15 to 0.2 V and was
+reverted.
+
+3.7 Stress row still missed
+---------------------------
+
+The stress row is missed at 1.48 V (slow) and 1.54 V (typ). The forward
+drop of the pass devices at the 0 dBm peak current is 0.85 to 0.93 V,
+well above the 0.55 to 0.7 V of the plan, and VSTORE overshoots its DC
+clamp during power-up (1.82 V against 1.68 V at slow). No fix is in the
+design yet, and the row is listed as open.
+
+4 Benches
+=========
+
+4.1 False tripped limiter from the transient fallback
+-----------------------------------------------------
+
+When Newton fails at the slow corner, ngspice falls back to a transient
+operating point. Its fast supply ramp leaves the limiter's capacitor-held
+divider taps wrong, the trip stage starts tripped, and the run begins
+with the shunt on. The wake bench lost its .ic preset the same way, and
+VSTORE collapsed from 1.65 V to 0.7 V, and two mismatch samples of the
+harvest bench read -590 and -535 uA. The benches that start from an
+operating point now give Newton a start at the limiter's taps with
+.nodeset, and the wake bench holds its preset with a bench source that
+is disconnected at t = 0.
+
+4.2 Stress printed from an aborted run
+--------------------------------------
+
+The first stress bench printed vmax_v from a run that stopped early, and
+the first limiter_loop bench printed 180 deg after a failed operating
+point. Both now print no figure in those cases, so the row fails.
