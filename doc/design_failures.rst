@@ -206,7 +206,21 @@ operating point now give Newton a start at the limiter's taps with
 .nodeset, and the wake bench holds its preset with a bench source that
 is disconnected at t = 0.
 
-4.2 Stress printed from an aborted run
+4.2 Held-node runs that had not settled
+---------------------------------------
+
+The harvest bench first took the rectifier's inner nodes from the
+operating point without RF, which leaves the inner stage outputs near
+0.2 V where the settled chain sits at one and two thirds of VSTORE. At
+-12 dBm at the slow corner the pump then needs about 600 cycles to charge
+the hold capacitors, so the window of a 300-cycle run fell inside that
+transient and the sensitivity figure moved between 0.38 and 2.66 uA with
+small numerical differences. A 1500-cycle run settles at 4.27 uA. The
+held-node benches now preset the stage outputs to one and two thirds of
+VSTORE and the middle nodes halfway between, and the 300-cycle run gives
+4.29 uA.
+
+4.3 Stress printed from an aborted run
 --------------------------------------
 
 The first stress bench printed vmax_v from a run that stopped early, and
