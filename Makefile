@@ -13,7 +13,7 @@ TEMP    ?=
 
 TEMP_AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: test unit signoff pce
+.PHONY: test unit signoff pce stage
 
 #----------------------------------------------------------------------
 # tests
@@ -38,3 +38,6 @@ signoff:
 pce:
 	signoff sim signoff/fanrect.toml harvest --corner $(CORNER) --samples 0 -j 1 \
 	    --at pin=$(PIN) --at vdd=$(VDD) --at closed=$(CLOSED) $(TEMP_AT)
+
+stage:
+	signoff sim signoff/fanrect.toml stage --corner typ,slow,fast --samples 0 -j 3

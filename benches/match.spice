@@ -14,11 +14,31 @@
 
 * source, open-circuit peak sqrt(8 * 50 ohm * P_av)
 vsource  source  vss  sin(0 {sqrt(0.4 * exp(pin / 10 * ln(10)))} {freq} {delay})
-rsource  source  feed  50
+xnet     source  rf    vss  fanrect_network
 
-* L-match
+.ends fanrect_match
+
+*----------------------------------------------------------------------
+* source with a rising field
+*----------------------------------------------------------------------
+* The amplitude rises linearly over the first {rise} RF cycles, as a
+* reader field comes up. A full-amplitude start on empty nodes couples
+* every stage's first well to about 0.18 V below the substrate, where
+* the kit's well-to-substrate junction model stalls the time step.
+
+.subckt fanrect_match_rising rf vss pin=0 freq=915e6 rise=60
+bsource  source  vss  v = {sqrt(0.4 * exp(pin / 10 * ln(10)))} * min(1, time * {freq / rise})
++                         * sin({2 * pi * freq} * time)
+xnet     source  rf    vss  fanrect_network
+.ends fanrect_match_rising
+
+*----------------------------------------------------------------------
+* 50 ohm source resistance and L-match
+*----------------------------------------------------------------------
+
+.subckt fanrect_network source rf vss
+rsource  source  feed  50
 cseries  feed    rf    0.40p
 lshunt   rf      loss  55.3n
 rloss    loss    vss   10.60     $ Q = 30 at 915 MHz, not scaled with freq
-
-.ends fanrect_match
+.ends fanrect_network

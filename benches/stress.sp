@@ -2,17 +2,18 @@ fanrect stress: largest rectifier device voltage from an empty store
 *----------------------------------------------------------------------
 * stress.sp  0 dBm cold start, unloaded, 800 RF cycles
 *----------------------------------------------------------------------
-* Every node starts at 0 V and the source starts at t = 0, so the run
-* covers the fast climb of VSTORE and the limiter's turn-on as well as
-* the clamped state. Each diode has three terminal pairs (anode,
-* cathode, well), and the figure is the largest of the 18 over the run.
+* Every node starts at 0 V and the field rises over the first 60 RF
+* cycles, so the run covers the fast climb of VSTORE and the limiter's
+* turn-on as well as the clamped state. Each diode has three terminal
+* pairs (anode, cathode, well), and the figure is the largest of the 18
+* over the run.
 
 .include spice/fanrect.spice
 .include benches/match.spice
 
 * macro and source
 xdut   rf vstore vout pd pgood 0  fanrect
-xmatch rf 0  fanrect_match pin={pin} freq={freq}
+xmatch rf 0  fanrect_match_rising pin={pin} freq={freq} rise=60
 
 * PD held low through its driver, VOUT open
 vpd    pddrv 0     0

@@ -181,14 +181,60 @@ mirror is now 1:2 and the pair resized, which gives 53 deg. Halving the
 tail instead raised the power-up peak of VSTORE by 0.15 to 0.2 V and was
 reverted.
 
-3.7 Stress row still missed
----------------------------
+3.7 Stress row missed after three attempts
+------------------------------------------
 
-The stress row is missed at 1.48 V (slow) and 1.54 V (typ). The forward
-drop of the pass devices at the 0 dBm peak current is 0.85 to 0.93 V,
-well above the 0.55 to 0.7 V of the plan, and VSTORE overshoots its DC
-clamp during power-up (1.82 V against 1.68 V at slow). No fix is in the
-design yet, and the row is listed as open.
+The stress row is missed at 1.480 V (slow), 1.541 V (typ) and 1.536 V
+(fast). Each diode sees about the stage voltage plus its forward drop,
+and the forward drop at the 0 dBm peak current is 0.85 to 0.93 V, well
+above the 0.55 to 0.7 V of the plan. With VSTORE held by an ideal source
+at 1.60 V, the lowest clamp that the sensitivity row allows, the slow
+corner still reaches 1.402 V, so no change of the clamp alone can meet
+the row. At typ and fast VSTORE also overshoots its DC clamp by 0.33 to
+0.40 V during the 0 dBm climb. Three attempts were simulated on the
+schematic in a copy of the design, and none meets the row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - slow (V)
+     - typ (V)
+     - fast (V)
+     - Cost seen
+   * - Design as it stands
+     - 1.480
+     - 1.541
+     - 1.536
+     -
+   * - 1: limiter knee lowered (pair 0.9 to 1.6 um), feed-forward cap
+       24 to 49 fF, power-up boost 10x to 2x
+     - 1.392
+     - 1.445
+     - 1.491
+     - start-up at slow 3907 cycles against 4000
+   * - 2: pass devices twice as wide, match re-chosen at typical
+       (0.42 pF, 45.7 nH)
+     - 1.411
+     - 1.473
+     - 1.469
+     - load at slow 12.36 uA
+   * - 3: hold capacitors 1.01 to 3.0 pF
+     - 1.451
+     - 1.501
+     - 1.485
+     -
+   * - 1 and 3 together
+     - 1.359
+     - 1.415
+     - 1.453
+     - load at slow 12.58 uA
+
+The sensitivity figures of these attempts came from the harvest bench
+before its chain preset (section 4.2) and are not valid, so none of the
+attempts was taken into the design. The row stays open with its best
+figure, and a shunt at the RF pin, which would change the architecture,
+was not simulated.
 
 4 Benches
 =========
@@ -220,7 +266,20 @@ held-node benches now preset the stage outputs to one and two thirds of
 VSTORE and the middle nodes halfway between, and the 300-cycle run gives
 4.29 uA.
 
-4.3 Stress printed from an aborted run
+4.3 Stress run stalled at the fast corner
+----------------------------------------
+
+The stress run at ff, 85 C stopped at 0.55 ns with "timestep too small"
+on the first stage's middle node. On the first negative half-cycle of a
+full-amplitude start on empty nodes, each stage's first well is pulled
+to about -0.18 V, because the small selectors are still off, and the
+corner junction of the kit's well-to-substrate model stalls the time step
+there. The stress bench now lets the field rise over 60 RF cycles, as a
+reader field comes up. The figure at slow and typ moved by less than
+1 mV, and with a rise of 10, 20 or 60 cycles the fast figure stays at
+1.536 V.
+
+4.4 Stress printed from an aborted run
 --------------------------------------
 
 The first stress bench printed vmax_v from a run that stopped early, and

@@ -34,7 +34,7 @@ otherwise.
      - Budgets rebased on a forward drop near threshold. Single-stage
        bench at every corner before the sizes settled.
      - stage bench and harvest at three corners. Load row met on the
-       schematic (RESULT_LOAD). Extracted core not built yet (listed).
+       schematic (worst 12.79 uA at slow, 14.68 uA at typ, against 10.8 uA). Extracted core not built yet (listed).
    * - 2
      - ss, -20 C, 0 dBm: a diode-stack clamp at 2.7 V gives 1.5 V across
        a diode, and an rhigh-loaded shunt gate overshoots by 0.2 to 1 V
@@ -44,7 +44,7 @@ otherwise.
        from measured forward drops, feed-forward cap_cmim and a power-up
        boost on the trip stage. The stress bench starts from an empty
        store and takes the whole run.
-     - stress at three corners: RESULT_STRESS. Still open and listed,
+     - stress at three corners: 1.480 V (slow), 1.541 V (typ), 1.536 V (fast) against 1.32 V. Still open and listed,
        because the forward drop at the 0 dBm peak current is 0.85 to
        0.93 V, not the 0.55 to 0.7 V of the plan.
    * - 3
@@ -55,7 +55,7 @@ otherwise.
        forward-to-reverse ratio.
      - stage bench ratio 4.99 (typ), 6.53 (slow), 3.17 (fast) decades.
        The six-diode string leaks 12.0 nA at ff, 85 C, inside its 60 nA
-       share. pd_leak: RESULT_PDLEAK.
+       share. pd_leak: worst 34.7 nA (fast) against 200 nA.
    * - 4
      - A Schmitt inverter fed from a plain divider trips at a VSTORE
        proportional to the hv NMOS threshold, so the rising threshold
@@ -64,7 +64,7 @@ otherwise.
      - Diode-connected sg13_hv NMOS at the divider's foot, a current
        comparator against copies of the foot current, and rppd in the
        lower leg to cancel the comparator's temperature drift.
-     - pgood at three corners with 30 samples each: RESULT_PGOOD.
+     - pgood at three corners with 30 samples each: rising 1.313 to 1.469 V, falling 0.919 to 1.111 V, hysteresis 327 mV or more, all 90 runs met.
        Mismatch sigma is 25 to 36 mV, above the 0.05 V (3 sigma) plan
        budget, while every sample meets the rows.
    * - 5
@@ -74,7 +74,7 @@ otherwise.
      - major
      - Switch of 388 ohm at 1.30 V, slow. The main bench presets VSTORE to
        1.305 V, runs 4000 cycles and prints the slope over the last 500.
-     - main at three corners: RESULT_MAIN. PRESET_CHECK
+     - main at three corners: 1.552 V (typ), 1.450 V (slow), 1.685 V (fast) against 1.30 V.. At slow, presets of 1.25 and 1.35 V ended at 1.4512 and 1.4490 V, 2.2 mV apart against the 2 mV aim, with VOUT still falling about 10 mV over the last 500 cycles (runs made before the chain preset, listed as a miss).
    * - 6
      - sens at 1.60 V: PGOOD rises inside the window and charging PGOOD
        and VOUT costs 0.7 to 1.5 uA.
@@ -83,15 +83,15 @@ otherwise.
        state is preset with .ic inside the hysteresis band, VOUT is preset
        to the held voltage, and the post script fails a run whose PGOOD,
        switch gate or VOUT moves more than 10 mV in the window.
-     - harvest at every corner with the window check: RESULT_WINDOW.
-       PGOOD_LOAD_CHECK
+     - harvest at every corner with the window check: no run failed the check.
+       With 1 pF added on PGOOD, sens moved by less than 0.001 uA at every corner (4.29, 5.93 and 7.98 uA at slow, typ and fast).
    * - 7
      - Slow corner: a 5 Mohm divider with 95 fF at the tap settles in 270
        to 425 cycles, so the wake takes 570 to 725 cycles.
      - major
      - Speed-up cap_cmim across the upper leg (0.29 pF) and across the
        lower leg (0.6 pF), sized on the wake bench.
-     - wake at three corners: RESULT_WAKE. The tap settles to 95 % in
+     - wake at three corners: 223 (typ), 213 (slow) and 215 (fast) cycles against 500. The tap settles to 95 % in
        about 3 cycles.
    * - 8
      - The off switch's leakage charges an open VOUT and stops, and a
@@ -100,7 +100,7 @@ otherwise.
      - The idle bench returns VOUT to VSS through 120 kohm with PD
        asserted and drives PD from the held VSTORE. No resistor
        pull-down on PD.
-     - idle with PD asserted at 85 C at three corners: RESULT_PDLEAK.
+     - idle with PD asserted at 85 C at three corners: worst 34.7 nA (fast) against 200 nA.
    * - 9
      - Cold start at VSTORE = 0.5 V: the foot device barely conducts, the
        tap sits at VSTORE and PGOOD reads high.
@@ -109,14 +109,14 @@ otherwise.
        top, so it stays low while the divider carries no current, with
        38 fF to VSS below about 0.45 V.
      - pgood swept from 0 V to 1.8 V and back to 0 V, row pgood_edges,
-       and startup with row startup_edges: RESULT_EDGES.
+       and startup with row startup_edges: 0 extra edges in all 90 pgood runs and in the three start-ups.
    * - 10
      - A PD pin released by a tri-state driver stays high, because the
        keeper conducts only while PD is low.
      - major
      - A bleed of six series sg13_hv NMOS (0.3 by 100 um, gates at VSTORE)
        that also conducts with PD high, 15 to 20 nA at 1.5 V, 85 C.
-     - release at three corners, row pd_release: RESULT_RELEASE.
+     - release at three corners, row pd_release: 0.93 to 1.40 us against the own bound of 5 us.
    * - 11
      - The kit PMOS has no well-to-substrate junction, so the floating
        wells load nothing in simulation and the current reads about 8 %
@@ -134,13 +134,13 @@ otherwise.
      - The threshold-difference trip of finding 2. The limiter alone was
        swept at slow and fast before the other blocks were sized.
      - clamp at three corners, rows clamp_leak and clamp_level:
-       RESULT_CLAMP. The stress row itself is still open (finding 2).
+       1.679 to 1.863 V at 0.5 mA, 31.2 nA or less at 1.60 V. The stress row itself is still open (finding 2).
    * - 13
      - VSTORE at 3.0 V from an external store: the shunt gate follows
        VSTORE and the shunt draws many milliamperes.
      - major
      - 520 ohm of rppd in the shunt's source bounds the current.
-     - overvolt at three corners, row overvolt: RESULT_OVERVOLT.
+     - overvolt at three corners, row overvolt: 2.09 to 2.48 mA against the own bound of 3.0 mA.
 
 2 Stage bench
 =============
@@ -184,7 +184,59 @@ figures set the budgets above.
 The slow and fast lines come from a run made before the last edit to the
 bench's measurement, which moved the typical line by at most 0.02.
 
-3 Runs
+3 Detector crossings
+====================
+
+The detector's thresholds were also taken from DC sweeps with nominal
+devices at the crossings below, outside sign-off. The transient falling
+threshold of the pgood bench lies about 0.04 V below the DC value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Rising (V)
+     - Falling (V)
+   * - ss, -20 C, low rhigh and cap
+     - 1.385
+     - 1.11
+   * - ff, 85 C, high rhigh and cap
+     - 1.34
+     - 1.04
+   * - ss, 85 C, high rhigh and cap
+     - 1.48
+     - 1.155
+   * - ff, -20 C, low rhigh and cap
+     - 1.245
+     - 0.99
+   * - sf, 25 C
+     - 1.39
+     - 1.10
+   * - fs, 25 C
+     - 1.32
+     - 1.04
+
+The falling threshold at ss, 85 C leaves about 45 mV to the 1.20 V limit
+before mismatch, so that crossing needs a mismatch run before the
+corners count as closed.
+
+4 Runs
 ======
 
-RUNS_HERE
+The results in section 1 come from these runs, all on the schematic:
+
+- `signoff run signoff/fanrect.toml` at commit 841beb5, every row at the
+  typical, slow and fast corners, with 30 mismatch samples a corner for
+  the PGOOD rows and 100 for mc_sens.
+- `signoff sim signoff/fanrect.toml stress` at the three corners, after
+  the stress bench gained its rising field.
+- `signoff sim signoff/fanrect.toml wake --corner slow` after the wake
+  preset was moved to a bench source (213 cycles).
+- Copies of the design with the main bench's preset at 1.25 and 1.35 V
+  (slow), and with 1 pF added on PGOOD in the harvest bench (sens at the
+  three corners).
+- The stage bench (`make stage`) at the three corners, and the
+  detector's DC sweeps at the crossings ss and ff at both temperature
+  ends, sf and fs, in the detector's own scratch decks.
+
+The crossings of the other blocks and the extracted core were not run.

@@ -39,8 +39,8 @@ The macro's pins are listed below. Logic levels of PD and PGOOD are referred to 
 | PGOOD  | output    | High from the rising threshold down to the falling threshold, held low while the divider carries no current, and forced low by PD. |
 | VSS    | ground    | Substrate and return. |
 
-The limiter clamps VSTORE at CLAMP_LEVELS at 0.5 mA. Above the clamp its current grows about
-linearly, set by 520 ohm in the shunt's source, to OVERVOLT_RANGE at 3.0 V without RF. An
+The limiter clamps VSTORE at 1.68 V (slow), 1.78 V (typ) and 1.86 V (fast) at 0.5 mA. Above the clamp its current grows about
+linearly, set by 520 ohm in the shunt's source, to 2.1 to 2.5 mA at 3.0 V without RF. An
 external store charged above the clamp is therefore drained to the clamp level.
 
 ## 2 Blocks
@@ -64,11 +64,42 @@ corner, -10 dBm and 1.30 V.
 ## 3 Results
 
 The table gives each row of the specification and of the project's own configuration, with its
-limit and the worst figure over the corners from `signoff run signoff/fanrect.toml` (RUN_NAME).
-Every figure is from the schematic. Rows that the specification takes after extraction (load,
-sens) are held to the schematic until the core is drawn.
+limit and the worst figure over the corners. The figures come from `signoff run
+signoff/fanrect.toml` at commit 841beb5, except stress, which comes from `signoff sim
+signoff/fanrect.toml stress` at the three corners after its bench gained a rising field (the
+slow and typical figures did not move). Every figure is from the schematic. Rows that the
+specification takes after extraction (load, sens) are held to the schematic until the core is
+drawn.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|-----|-------|--------------|-------|--------|
+| load | at least 10.8 uA | 12.79 uA | slow | met |
+| sens | at least 1.0 uA | 4.29 uA | slow | met |
+| pgood_rise | 1.15 to 1.60 V | 1.313 to 1.469 V | 90 runs, 30 samples a corner | met |
+| pgood_fall | 0.80 to 1.20 V | 0.919 to 1.111 V | 90 runs, 30 samples a corner | met |
+| pgood_hyst | at least 150 mV | 327 mV | slow, sample 23 | met |
+| wake | at most 500 cycles | 223 cycles | typ | met |
+| stress | at most 1.32 V | 1.541 V | typ (slow 1.480, fast 1.536) | open |
+| pd_leak | at most 200 nA | 34.7 nA | fast, 85 C | met |
+| iq | at most 1000 nA | 361 nA | typ | met |
+| main_typ | at least 1.30 V | 1.552 V | typ | met |
+| main | at least 1.30 V | 1.450 V | slow | met |
+| startup | at most 4000 cycles | 2669 cycles | slow | met |
+| limiter_pm | at least 45 deg | 53.2 deg | fast, 10 uA | met |
+| model_agreement | at most 10 % | none | no model yet | open |
+| pce (stretch) | at least 30 % | 19.1 % | typ | missed |
+| mc_sens (stretch) | at least 0.95 | 0 of 100 | slow, -20 C | missed |
+| pgood_edges | 0 edges | 0 | 90 runs | met |
+| startup_edges | 0 edges | 0 | every corner | met |
+| pd_release | at most 5 us | 1.40 us | slow | met |
+| clamp_leak | at most 50 nA | 31.2 nA | fast | met |
+| clamp_level | 1.60 to 1.95 V | 1.679 to 1.863 V | slow to fast | met |
+| overvolt | at most 3.0 mA | 2.48 mA | fast | met |
+
+The typical corner gives 14.68 uA at the load point (19.1 % from the available power), 5.93 uA
+at the sensitivity point, and 1.552 V on VOUT into 120 kohm. The stress row is open because the
+pass devices drop 0.85 to 0.93 V at the 0 dBm peak current, so a diode sees more than 1.32 V even
+with VSTORE held at the lowest clamp that the sensitivity row allows.
 
 Open rows and parts not yet built are listed, with their best figure and reason, in
 `signoff/pending`, which every run prints.
