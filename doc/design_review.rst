@@ -225,11 +225,9 @@ corners count as closed.
 
 The results in section 1 come from these runs, all on the schematic:
 
-- `signoff run signoff/fanrect.toml` at commit 841beb5, every row at the
-  typical, slow and fast corners, with 30 mismatch samples a corner for
-  the PGOOD rows and 100 for mc_sens.
-- `signoff sim signoff/fanrect.toml stress` at the three corners, after
-  the stress bench gained its rising field.
+- `signoff run signoff/fanrect.toml` in the CI run of commit e932a87 on a
+  clean clone, every row at the typical, slow and fast corners, with 30
+  mismatch samples a corner for the PGOOD rows and 100 for mc_sens.
 - `signoff sim signoff/fanrect.toml wake --corner slow` after the wake
   preset was moved to a bench source (213 cycles).
 - Copies of the design with the main bench's preset at 1.25 and 1.35 V

@@ -65,9 +65,8 @@ corner, -10 dBm and 1.30 V.
 
 The table gives each row of the specification and of the project's own configuration, with its
 limit and the worst figure over the corners. The figures come from `signoff run
-signoff/fanrect.toml` at commit 841beb5, except stress, which comes from `signoff sim
-signoff/fanrect.toml stress` at the three corners after its bench gained a rising field (the
-slow and typical figures did not move). Every figure is from the schematic. Rows that the
+signoff/fanrect.toml` in the CI run of commit e932a87 on a clean clone, and every figure is from
+the schematic. Rows that the
 specification takes after extraction (load, sens) are held to the schematic until the core is
 drawn.
 
