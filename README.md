@@ -35,11 +35,11 @@ The macro's pins are listed below. Logic levels of PD and PGOOD are referred to 
 | RF     | input     | Rectifier input behind the external L-match, whose shunt inductor is its DC path to VSS. |
 | VSTORE | inout     | Storage node, 0.8 to 3.0 V, with 20 pF on chip. An external storage capacitor may be added. |
 | VOUT   | output    | Switched load output. |
-| PD     | input     | Power-down, active high. A bleed of 15 to 20 nA (1.5 V, 85 C) returns a released pin low, so an unpowered controller leaves the macro running. |
+| PD     | input     | Power-down, active high. A bleed of 15 to 20 nA (1.5 V, 85 C, detector-level schematic transients) returns a released pin low, so an unpowered controller leaves the macro running. |
 | PGOOD  | output    | High from the rising threshold down to the falling threshold, held low while the divider carries no current, and forced low by PD. |
 | VSS    | ground    | Substrate and return. |
 
-The limiter clamps VSTORE at 1.68 V (slow), 1.78 V (typ) and 1.86 V (fast) at 0.5 mA. Above the clamp its current grows about
+The limiter clamps VSTORE at 1.68 V (slow), 1.78 V (typ) and 1.86 V (fast) at 0.5 mA (clamp bench, CI run of section 3, schematic). Above the clamp its current grows about
 linearly, set by 520 ohm in the shunt's source, to 2.1 to 2.5 mA at 3.0 V without RF. An
 external store charged above the clamp is therefore drained to the clamp level.
 
