@@ -29,10 +29,8 @@ rpd      pdrive pd     10k
 .ic v(xdut.xrect.s1)={vdd/3} v(xdut.xrect.s2)={2*vdd/3}
 +   v(xdut.xrect.x1.mid)={vdd/6} v(xdut.xrect.x2.mid)={vdd/2} v(xdut.xrect.x3.mid)={5*vdd/6}
 
-* The limiter's divider runs at picoamperes at the slow corner, and
-* without a start at its taps Newton fails there. The transient fallback
-* then leaves the trip stage in a false tripped state.
-.nodeset v(xdut.xlimit.n1)={vdd/4} v(xdut.xlimit.n2)={vdd/2} v(xdut.xlimit.n3)={3*vdd/4}
+.param vpreset = {vdd}
+.include benches/limiter_start.spice
 
 .tran {1 / (60 * freq)} {300 / freq} 0 {1 / (60 * freq)}
 

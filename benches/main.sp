@@ -19,15 +19,13 @@ rpd   pddrv pd    10k
 * VSTORE starts at 1.30 V plus the switch drop at 10.8 uA, the chain at
 * its settled levels with RF, and every other node comes from the
 * operating point with PGOOD high.
-.ic      v(vstore)=1.305
-.ic      v(xdut.xrect.s1)={1.305/3} v(xdut.xrect.s2)={2*1.305/3}
-+        v(xdut.xrect.x1.mid)={1.305/6} v(xdut.xrect.x2.mid)={1.305/2} v(xdut.xrect.x3.mid)={5*1.305/6}
-.nodeset v(pgood)=1.305 v(vout)=1.30
+.param   vpreset = 1.305
+.ic      v(vstore)={vpreset}
+.ic      v(xdut.xrect.s1)={vpreset/3} v(xdut.xrect.s2)={2*vpreset/3}
++        v(xdut.xrect.x1.mid)={vpreset/6} v(xdut.xrect.x2.mid)={vpreset/2} v(xdut.xrect.x3.mid)={5*vpreset/6}
+.nodeset v(pgood)={vpreset} v(vout)=1.30
 
-* The limiter's divider runs at picoamperes at the slow corner, and
-* without a start at its taps Newton fails there. The transient fallback
-* then leaves the trip stage in a false tripped state.
-.nodeset v(xdut.xlimit.n1)={1.305/4} v(xdut.xlimit.n2)={1.305/2} v(xdut.xlimit.n3)={3*1.305/4}
+.include benches/limiter_start.spice
 
 .save v(vout) v(vstore)
 .tran {1/(40*freq)} {4000/freq} {3400/freq} {1/(40*freq)}

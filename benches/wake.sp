@@ -12,23 +12,23 @@ xdut    rf     vstore vout   pd     pgood  0 fanrect
 xmatch  rf     0      fanrect_match pin={pin} freq={freq}
 rload   vout   0      120k
 
+* store preset
+.param  vpreset = 1.65
+
 * PD driver, asserted at the store level and released at t = 0
-vpd     pdrive 0      pwl(0 1.65 1n 0)
+vpd     pdrive 0      pwl(0 {vpreset} 1n 0)
 rpd     pdrive pd     10k
 
-* store preset, every other node from the operating point
-* A bench source holds VSTORE at 1.65 V through the operating point and
-* is disconnected at t = 0. An .ic preset is lost when ngspice falls back
-* to a transient operating point, as it does at the slow corner.
-vpre    preset 0      1.65
+* Every node but VSTORE comes from the operating point. A bench source
+* holds VSTORE at the preset through the operating point and is
+* disconnected at t = 0. An .ic preset is lost when ngspice falls back to
+* a transient operating point, as it does at the slow corner.
+vpre    preset 0      {vpreset}
 spre    preset vstore hold   0      presetsw
 vhold   hold   0      pwl(0 1 0.1n 0)
 .model  presetsw sw(vt=0.5 vh=0.1 ron=1 roff=1e13)
 
-* The limiter's divider runs at picoamperes at the slow corner, and
-* without a start at its taps Newton fails there. The transient fallback
-* then leaves the trip stage in a false tripped state.
-.nodeset v(xdut.xlimit.n1)={1.65/4} v(xdut.xlimit.n2)={1.65/2} v(xdut.xlimit.n3)={3*1.65/4}
+.include benches/limiter_start.spice
 
 .tran {0.02/freq} {600/freq}
 
