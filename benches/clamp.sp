@@ -8,7 +8,7 @@ fanrect clamp: limiter current against VSTORE
 * from the drop across the 10 ohm source resistance.
 
 * limiter and store
-xlim   vstore 0  fanrect_limiter
+xlim   0 vstore vstore 0  fanrect_limiter
 xstore vstore 0  fanrect_store
 
 * swept source

@@ -27,7 +27,7 @@ rpd      pdrive pd     10k
 * at the slow corner the pump then needs about 600 of the 300 cycles to
 * charge the hold capacitors.
 .ic v(xdut.xrect.s1)={vdd/3} v(xdut.xrect.s2)={2*vdd/3}
-+   v(xdut.xrect.x1.mid)={vdd/6} v(xdut.xrect.x2.mid)={vdd/2} v(xdut.xrect.x3.mid)={5*vdd/6}
++   v(xdut.xrect.m1)={vdd/6} v(xdut.xrect.m2)={vdd/2} v(xdut.sense)={5*vdd/6}
 
 .param vpreset = {vdd}
 .include benches/limiter_start.spice

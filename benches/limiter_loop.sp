@@ -22,9 +22,10 @@ fanrect limiter_loop: phase margin of the shunt limiter loop
 * blocks, RF source off
 * Only the match network matters here. The operating point and the ac
 * runs see its sine source as 0 V, so pin is a placeholder.
-xrect  rf vstore 0  fanrect_rectifier
+xrect  rf vstore sense nw1 nw2 nw3 nw4 nw5 nw6 0  fanrect_rectifier
+xwells nw1 nw2 nw3 nw4 nw5 nw6 0                  fanrect_wells
 xstore vstore 0     fanrect_store
-xlimit vstore 0     fanrect_limiter
+xlimit rf sense vstore 0  fanrect_limiter
 xmatch rf 0  fanrect_match pin=-100 freq={freq}
 
 * clamp current

@@ -22,7 +22,7 @@ rpd   pddrv pd    10k
 .param   vpreset = 1.305
 .ic      v(vstore)={vpreset}
 .ic      v(xdut.xrect.s1)={vpreset/3} v(xdut.xrect.s2)={2*vpreset/3}
-+        v(xdut.xrect.x1.mid)={vpreset/6} v(xdut.xrect.x2.mid)={vpreset/2} v(xdut.xrect.x3.mid)={5*vpreset/6}
++        v(xdut.xrect.m1)={vpreset/6} v(xdut.xrect.m2)={vpreset/2} v(xdut.sense)={5*vpreset/6}
 .nodeset v(pgood)={vpreset} v(vout)=1.30
 
 .include benches/limiter_start.spice

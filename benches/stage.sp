@@ -20,10 +20,13 @@ xmatch   rf     0     fanrect_match pin=-10 freq={freq}
 * stage under test and its neighbours
 *----------------------------------------------------------------------
 vprobe   rf     rftest  0
-xtest    rftest 0      outtest 0  fanrect_stage
+xtest    rftest 0      midtest outtest nwt1 nwt2 0  fanrect_stage
+xtwells  nwt1   nwt2   0          fanrect_stage_wells
 vsense   outtest out1  0
-xnext    rf     out1   out2   0   fanrect_stage
-xlast    rf     out2   out3   0   fanrect_stage
+xnext    rf     out1   midn   out2   nwn1 nwn2 0  fanrect_stage
+xnwells  nwn1   nwn2   0          fanrect_stage_wells
+xlast    rf     out2   midl   out3   nwl1 nwl2 0  fanrect_stage
+xlwells  nwl1   nwl2   0          fanrect_stage_wells
 vout1    out1   0      {level}
 vout2    out2   0      {2 * level}
 vout3    out3   0      {3 * level}
@@ -34,7 +37,8 @@ vout3    out3   0      {3 * level}
 * A separate stage with its output 0.5 V above its input, which is the
 * share of one stage when 1.5 V stands over the chain without RF.
 rrfrev   rfrev  0      50
-xrev     rfrev  0      outrev  0   fanrect_stage
+xrev     rfrev  0      midrev outrev nwr1 nwr2 0  fanrect_stage
+xrwells  nwr1   nwr2   0          fanrect_stage_wells
 vrev     outrev 0      0.5
 
 .csparam drive_freq={freq}
@@ -48,8 +52,8 @@ let tstop  = 300 * period
 
 * operating level
 run
-let vdrop1 = -v(xtest.mid)
-let vdrop2 = v(xtest.mid) - v(out1)
+let vdrop1 = -v(midtest)
+let vdrop2 = v(midtest) - v(out1)
 let vsin   = v(rf) * sin(2 * pi * drive_freq * time)
 let vcos   = v(rf) * cos(2 * pi * drive_freq * time)
 let isin   = i(vprobe) * sin(2 * pi * drive_freq * time)
@@ -86,8 +90,8 @@ foreach mv 330 380 480 530
   let held3 = 3 * held
   alter vout3 dc = $&held3
   run
-  let vdrop1 = -v(xtest.mid)
-  let vdrop2 = v(xtest.mid) - v(out1)
+  let vdrop1 = -v(midtest)
+  let vdrop2 = v(midtest) - v(out1)
   meas tran drop1 max vdrop1   from=$&tstart to=$&tstop
   meas tran drop2 max vdrop2   from=$&tstart to=$&tstop
   meas tran iout  avg i(vsense) from=$&tstart to=$&tstop

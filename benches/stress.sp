@@ -20,9 +20,8 @@ vpd    pddrv 0     0
 rpd    pddrv pd    10k
 
 .save v(xdut.xrect.s1) v(xdut.xrect.s2) v(xdut.vstore_core) v(vstore)
-+     v(xdut.xrect.x1.mid) v(xdut.xrect.x2.mid) v(xdut.xrect.x3.mid)
-+     v(xdut.xrect.x1.nw1) v(xdut.xrect.x1.nw2) v(xdut.xrect.x2.nw1)
-+     v(xdut.xrect.x2.nw2) v(xdut.xrect.x3.nw1) v(xdut.xrect.x3.nw2)
++     v(xdut.xrect.m1) v(xdut.xrect.m2) v(xdut.sense)
++     v(xdut.nw1) v(xdut.nw2) v(xdut.nw3) v(xdut.nw4) v(xdut.nw5) v(xdut.nw6)
 .tran {1/(40*freq)} {800/freq} 0 {1/(40*freq)} uic
 .csparam tstop = {800/freq}
 
@@ -39,15 +38,15 @@ let out2 = v(xdut.xrect.s2)
 let out3 = v(xdut.vstore_core)
 
 * diode 1 is input -> mid on well nw1, diode 2 is mid -> output on nw2
-let mid1 = v(xdut.xrect.x1.mid)
-let mid2 = v(xdut.xrect.x2.mid)
-let mid3 = v(xdut.xrect.x3.mid)
-let wa1  = v(xdut.xrect.x1.nw1)
-let wa2  = v(xdut.xrect.x2.nw1)
-let wa3  = v(xdut.xrect.x3.nw1)
-let wb1  = v(xdut.xrect.x1.nw2)
-let wb2  = v(xdut.xrect.x2.nw2)
-let wb3  = v(xdut.xrect.x3.nw2)
+let mid1 = v(xdut.xrect.m1)
+let mid2 = v(xdut.xrect.m2)
+let mid3 = v(xdut.sense)
+let wa1  = v(xdut.nw1)
+let wa2  = v(xdut.nw3)
+let wa3  = v(xdut.nw5)
+let wb1  = v(xdut.nw2)
+let wb2  = v(xdut.nw4)
+let wb3  = v(xdut.nw6)
 
 let vmax_v = 0
 foreach k 1 2 3

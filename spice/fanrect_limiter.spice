@@ -7,7 +7,7 @@
 * temperature, so the clamp moves far less than a diode stack would, and
 * no current flows below the trip except the divider's and the tail's.
 
-.subckt fanrect_limiter vstore vss
+.subckt fanrect_limiter rf sense vstore vss
 
 *----------------------------------------------------------------------
 * divider, VSTORE / 4 steps

@@ -1,8 +1,11 @@
 *----------------------------------------------------------------------
 * fanrect_stage.spice  body-switched Dickson stage
 *----------------------------------------------------------------------
+* The two floating wells are ports, and their junctions to the substrate
+* sit beside the stage in fanrect_stage_wells. The kit's extraction
+* leaves well junctions out, so a drawn stage could not carry them.
 
-.subckt fanrect_stage rf in out vss
+.subckt fanrect_stage rf in mid out nw1 nw2 vss
 
 *----------------------------------------------------------------------
 * diode 1, in -> mid
@@ -17,19 +20,6 @@ xb1   mid  in   nw1  nw1  sg13_lv_pmos  w=0.3u  l=0.5u  ng=1   $ as xa1
 xp2   out  out  mid  nw2  sg13_lv_pmos  w=32u   l=0.3u  ng=8   $ as xp1
 xa2   mid  out  nw2  nw2  sg13_lv_pmos  w=0.3u  l=0.5u  ng=1   $ as xa1
 xb2   out  mid  nw2  nw2  sg13_lv_pmos  w=0.3u  l=0.5u  ng=1   $ as xa1
-
-*----------------------------------------------------------------------
-* well junctions
-*----------------------------------------------------------------------
-* The kit PMOS has no well-to-substrate junction, and each floating well
-* swings by about 1 V every cycle. The kit's n-well-to-substrate model
-* (ddnwpsub, a lightly doped well against the p-substrate) is reached
-* through isolbox with its isolated p-well pin tied to the well, which
-* shorts the inner junction. The sign-off tool accepts isolbox as a kit
-* device but not ddnwpsub. dantenna is an N+ diffusion junction and
-* would give about twice the capacitance of such a well.
-xw1   nw1  nw1  vss  isolbox  w=5.6u  l=9u   $ drawn well around xp1, xa1, xb1 and the well tie
-xw2   nw2  nw2  vss  isolbox  w=5.6u  l=9u   $ as xw1
 
 *----------------------------------------------------------------------
 * capacitors

@@ -1,0 +1,14 @@
+*----------------------------------------------------------------------
+* fanrect_stage_wells.spice  well junctions beside one drawn stage
+*----------------------------------------------------------------------
+* The kit's n-well-to-substrate model (ddnwpsub) is reached through
+* isolbox with its isolated p-well pin tied to the well, which shorts the
+* inner junction and leaves exactly the well-to-substrate junction. The
+* sign-off tool accepts isolbox as a kit device but not ddnwpsub.
+
+.subckt fanrect_stage_wells nw1 nw2 vss
+
+xw1   nw1  nw1  vss  isolbox  w=5.6u  l=9u   $ drawn well of diode 1
+xw2   nw2  nw2  vss  isolbox  w=5.6u  l=9u   $ drawn well of diode 2
+
+.ends fanrect_stage_wells
