@@ -8,7 +8,7 @@
 
 .subckt fanrect_stage_wells nw1 nw2 vss
 
-xw1   nw1  nw1  vss  isolbox  w=5.6u  l=9u   $ drawn well of diode 1
-xw2   nw2  nw2  vss  isolbox  w=5.6u  l=9u   $ drawn well of diode 2
+xw1   nw1  nw1  vss  isolbox  w=11.95u  l=4.62u   $ diode 1's drawn NWell is one rectangle, so w l and 2 (w + l) give its area and perimeter
+xw2   nw2  nw2  vss  isolbox  w=11.95u  l=4.62u   $ diode 2's NWell, the same rectangle
 
 .ends fanrect_stage_wells
