@@ -5,6 +5,9 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+KIT_KLAYOUT    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
 PIN     ?= -10
 CORNER  ?= typ
 VDD     ?= 1.30
@@ -13,13 +16,13 @@ TEMP    ?=
 
 TEMP_AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: test unit signoff pce stage
+.PHONY: test unit gds layout signoff wells picture pce stage
 
 #----------------------------------------------------------------------
 # tests
 #----------------------------------------------------------------------
 
-test: unit signoff
+test: unit layout signoff wells
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -30,6 +33,23 @@ signoff:
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit $$?; \
 	done
+
+wells:
+	$(PYTHON) -m fanrect.wells build/signoff/fanrect
+
+#----------------------------------------------------------------------
+# layout
+#----------------------------------------------------------------------
+
+gds:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/rectifier.py
+
+layout: gds
+	$(KLAYOUT_PYTHON) layout/rules.py build/gds/fanrect_rectifier.gds --cell fanrect_rectifier
+
+picture: gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/picture.py
 
 #----------------------------------------------------------------------
 # benches

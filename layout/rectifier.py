@@ -3,6 +3,7 @@
 #----------------------------------------------------------------------
 # Run from the project root:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/rectifier.py
+# -rd gds_folder=FOLDER writes elsewhere than build/gds.
 
 import os
 
@@ -257,9 +258,10 @@ def main():
     drawing = Drawing()
     stage, stage_ports = draw_stage(drawing)
     rectifier = draw_rectifier(drawing, stage, stage_ports)
-    os.makedirs("build/gds", exist_ok=True)
-    drawing.write(stage, "build/gds/fanrect_stage.gds")
-    drawing.write(rectifier, "build/gds/fanrect_rectifier.gds")
+    folder = globals().get("gds_folder") or "build/gds"
+    os.makedirs(folder, exist_ok=True)
+    drawing.write(stage, os.path.join(folder, "fanrect_stage.gds"))
+    drawing.write(rectifier, os.path.join(folder, "fanrect_rectifier.gds"))
     area = rectifier.dbbox().area()
     print(f"fanrect_rectifier {rectifier.dbbox().width():.2f} x {rectifier.dbbox().height():.2f} um, {area:.0f} um2")
 
