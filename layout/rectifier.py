@@ -28,17 +28,21 @@ TEXT      = 25
 # floorplan in um
 #----------------------------------------------------------------------
 
-STAGE_WIDTH  = 63.0
+# The pump caps abut from stage to stage, so their bottom plates form the
+# rf feed themselves. A separate rf bus beside the hold caps added fringe
+# and plate-to-plate capacitance at RF, where the L-match is most sensitive.
+STAGE_WIDTH  = 33.2
 PUMP_SIZE    = 32.0
-HOLD_SIZE    = 26.0
-PUMP_ORIGIN  = (1.0, 2.0)
-HOLD_ORIGIN  = (35.4, 3.0)
-DIODE_ONE    = (3.0, 40.0)
-DIODE_TWO    = (19.0, 40.0)
-CHAIN_Y      = 44.42
-MID_X        = 16.3
-VSS_BUS      = (47.0, 49.0)
-RF_BUS       = (0.0, 1.6)
+PUMP_ORIGIN  = (0.6, 0.6)
+HOLD_ORIGIN  = (3.6, 48.0)
+DIODE_ONE    = (1.5, 38.5)
+DIODE_TWO    = (16.5, 38.5)
+CHAIN_Y      = 42.92
+MID_X        = 14.3
+MID_TAP_Y    = 35.5
+OUT_TAP      = (27.5, 45.5)
+TIE          = (31.0, 39.0)
+VSS_BUS      = (74.6, 76.6)
 
 # Pass device fingers, from the kit's pmos PCell for w=32u l=0.3u ng=8
 FINGER_PITCH = 0.68
@@ -166,56 +170,47 @@ def draw_stage(drawing):
     # diodes
     one_x, one_y = DIODE_ONE
     two_x, two_y = DIODE_TWO
-    well_one = draw_diode(drawing, cell, DIODE_ONE, 1.0 - one_x, BAR_RIGHT, 0.36, MID_X + 0.3 - one_x)
-    well_two = draw_diode(drawing, cell, DIODE_TWO, MID_X - 0.3 - two_x, BAR_RIGHT, 0.36, BAR_RIGHT + 3.0)
+    well_one = draw_diode(drawing, cell, DIODE_ONE, 0.35 - one_x, BAR_RIGHT, 0.36, MID_X + 0.3 - one_x)
+    well_two = draw_diode(drawing, cell, DIODE_TWO, MID_X - 0.3 - two_x, BAR_RIGHT, 0.36, BAR_RIGHT + 3.05)
 
     # in, from the left edge to diode 1's anode
     anode_y = one_y + sum(ANODE_BAR) / 2
-    box(METAL3, 0.0, CHAIN_Y - 0.3, 1.7, CHAIN_Y + 0.3)
-    box(METAL3, 1.1, anode_y, 1.7, CHAIN_Y)
-    drawing.via(cell, "Metal1", "Metal3", 1.4, anode_y, 2, 1)
-    box(METAL2, 1.05, anode_y - 0.15, 1.75, anode_y + 0.15)
+    box(METAL3, 0.0, CHAIN_Y - 0.3, 1.0, CHAIN_Y + 0.3)
+    box(METAL3, 0.4, anode_y, 1.0, CHAIN_Y)
+    drawing.via(cell, "Metal1", "Metal3", 0.7, anode_y, 2, 1)
+    box(METAL2, 0.35, anode_y - 0.15, 1.05, anode_y + 0.15)
 
     # mid, diode 1's cathode to diode 2's anode and the pump's top plate
-    cathode_y = one_y + sum(CATHODE_BAR) / 2
-    mid_tap_y = PUMP_ORIGIN[1] + PUMP_SIZE + 3.0
-    drawing.via(cell, "Metal1", "Metal2", MID_X, cathode_y, 2, 1)
+    drawing.via(cell, "Metal1", "Metal2", MID_X, CHAIN_Y, 2, 1)
     drawing.via(cell, "Metal1", "Metal2", MID_X, anode_y, 2, 1)
-    box(METAL2, MID_X - 0.3, mid_tap_y, MID_X + 0.3, cathode_y + 0.1)
-    drawing.via(cell, "Metal2", "TopMetal1", MID_X, mid_tap_y, 2, 2)
-    box(TOPMETAL1, MID_X - 1.5, PUMP_ORIGIN[1] + PUMP_SIZE - 1.0, MID_X + 1.5, mid_tap_y + 0.82)
+    box(METAL2, MID_X - 0.3, MID_TAP_Y, MID_X + 0.3, CHAIN_Y + 0.1)
+    drawing.via(cell, "Metal2", "TopMetal1", MID_X, MID_TAP_Y, 2, 2)
+    box(TOPMETAL1, MID_X - 1.5, PUMP_ORIGIN[1] + PUMP_SIZE - 1.0, MID_X + 1.5, MID_TAP_Y + 0.82)
 
     # out, diode 2's cathode to the right edge and the hold cap's top plate
     out_x = two_x + BAR_RIGHT + 2.7
-    out_tap_x = HOLD_ORIGIN[0] + 2.6
-    out_tap_y = HOLD_ORIGIN[1] + HOLD_SIZE + 2.8
+    tap_x, tap_y = OUT_TAP
     drawing.via(cell, "Metal1", "Metal3", out_x, CHAIN_Y, 2, 1)
     box(METAL2, out_x - 0.35, CHAIN_Y - 0.15, out_x + 0.35, CHAIN_Y + 0.15)
-    box(METAL3, out_x - 0.3, CHAIN_Y - 0.3, STAGE_WIDTH, CHAIN_Y + 0.3)
-    box(METAL3, out_tap_x - 0.3, out_tap_y, out_tap_x + 0.3, CHAIN_Y)
-    drawing.via(cell, "Metal3", "TopMetal1", out_tap_x, out_tap_y, 2, 2)
-    box(TOPMETAL1, out_tap_x - 1.5, HOLD_ORIGIN[1] + HOLD_SIZE - 1.0, out_tap_x + 1.5, out_tap_y + 0.82)
+    box(METAL3, tap_x - 0.3, CHAIN_Y - 0.3, STAGE_WIDTH, CHAIN_Y + 0.3)
+    box(METAL3, tap_x - 0.3, CHAIN_Y, tap_x + 0.3, tap_y)
+    drawing.via(cell, "Metal3", "TopMetal1", tap_x, tap_y, 2, 2)
+    box(TOPMETAL1, tap_x - 1.5, tap_y - 0.82, tap_x + 1.5, HOLD_ORIGIN[1] + 1.0)
 
-    # rf bus on the pump's bottom plate
-    box(METAL5, 0.0, RF_BUS[0], STAGE_WIDTH, RF_BUS[1])
-
-    # vss bus, substrate tie and the hold cap's bottom plate
-    box(METAL4, 0.0, VSS_BUS[0], STAGE_WIDTH, VSS_BUS[1])
-    tie_x, tie_y = 33.0, 41.5
+    # vss bus on the hold cap's bottom plate, and the substrate tie
+    box(METAL5, 0.0, VSS_BUS[0], STAGE_WIDTH, VSS_BUS[1])
+    tie_x, tie_y = TIE
+    bus_y = sum(VSS_BUS) / 2
     drawing.place(cell, "ptap1", {"w": "1u", "l": "1u"}, tie_x, tie_y)
     drawing.via(cell, "Metal1", "Metal4", tie_x + 0.5, tie_y + 0.5, 2, 2)
-    box(METAL4, tie_x + 0.2, tie_y + 0.5, tie_x + 0.8, VSS_BUS[0])
-    hold_tab_x = HOLD_ORIGIN[0] + HOLD_SIZE - 1.4
-    hold_tab_y = HOLD_ORIGIN[1] + HOLD_SIZE + 2.5
-    box(METAL5, hold_tab_x - 1.5, HOLD_ORIGIN[1] + HOLD_SIZE, hold_tab_x + 1.5, hold_tab_y + 0.8)
-    drawing.via(cell, "Metal4", "Metal5", hold_tab_x, hold_tab_y, 4, 4)
-    box(METAL4, hold_tab_x - 0.6, hold_tab_y, hold_tab_x + 0.6, VSS_BUS[0])
+    box(METAL4, tie_x + 0.2, tie_y + 0.5, tie_x + 0.8, bus_y)
+    drawing.via(cell, "Metal4", "Metal5", tie_x + 0.5, bus_y, 2, 2)
 
     # ports
-    ports = {"rf": (METAL5, 2.0, sum(RF_BUS) / 2), "in": (METAL3, 0.4, CHAIN_Y),
-             "mid": (METAL2, MID_X, one_y + 2.0), "out": (METAL3, STAGE_WIDTH - 0.4, CHAIN_Y),
+    ports = {"rf": (METAL5, STAGE_WIDTH / 2, 0.3), "in": (METAL3, 0.3, CHAIN_Y),
+             "mid": (METAL2, MID_X, one_y + 1.5), "out": (METAL3, STAGE_WIDTH - 0.3, CHAIN_Y),
              "nw1": (METAL1, *well_one), "nw2": (METAL1, *well_two),
-             "vss": (METAL4, 2.0, sum(VSS_BUS) / 2)}
+             "vss": (METAL5, STAGE_WIDTH / 2, bus_y)}
     for name, (spec, x, y) in ports.items():
         drawing.label(cell, spec, name, x, y)
     return cell, ports
@@ -233,13 +228,15 @@ def draw_rectifier(drawing, stage, stage_ports):
         cell.insert(pya.DCellInstArray(stage.cell_index(), pya.DTrans(index * STAGE_WIDTH, 0.0)))
 
     # stage 1 input to vss
+    bus_y = sum(VSS_BUS) / 2
     drawing.via(cell, "Metal3", "Metal4", 0.4, CHAIN_Y, 2, 2)
-    drawing.box(cell, METAL4, 0.05, CHAIN_Y - 0.35, 0.75, VSS_BUS[0])
+    drawing.box(cell, METAL4, 0.1, CHAIN_Y, 0.7, bus_y)
+    drawing.via(cell, "Metal4", "Metal5", 0.4, bus_y, 2, 2)
 
     # ports
     last = 2 * STAGE_WIDTH
     ports = {"rf": stage_ports["rf"], "vss": stage_ports["vss"],
-             "vstore": (METAL3, last + STAGE_WIDTH - 0.4, CHAIN_Y),
+             "vstore": (METAL3, last + STAGE_WIDTH - 0.3, CHAIN_Y),
              "sense": (METAL2, last + stage_ports["mid"][1], stage_ports["mid"][2])}
     for index in range(3):
         for well in (1, 2):
