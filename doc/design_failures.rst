@@ -285,3 +285,60 @@ reader field comes up. The figure at slow and typ moved by less than
 The first stress bench printed vmax_v from a run that stopped early, and
 the first limiter_loop bench printed 180 deg after a failed operating
 point. Both now print no figure in those cases, so the row fails.
+
+5 Layout
+========
+
+The figures in this section come from the drawn core extracted by
+signoff (capacitance only) with the L-match of benches/match.spice
+unchanged, beside the schematic at the same corner.
+
+5.1 Metal2 area at the chain vias
+---------------------------------
+
+The first DRC run of fanrect_rectifier found six M2.d errors (0.14 um2
+against 0.144 um2). The kit's via_stack PCell with two Via1 and two Via2
+columns and one row leaves a Metal2 pad of 0.7 x 0.2 um at the vias that
+join the diode bars to the Metal3 chain. A 0.7 x 0.3 um Metal2 pad is
+now drawn over each of them.
+
+5.2 Load current lost to the rf feed
+------------------------------------
+
+The first floorplan placed the pump and hold caps of a stage side by
+side and joined the pumps' bottom plates with a Metal5 rf bus that ran
+0.8 um from the hold caps' plates. Extraction put 46.7 fF from rf to vss,
+and the current fell to about half of the schematic's. The table gives
+the storage-node current of each floorplan. The core row comes from the
+core bench of signoff/rectifier.toml, and the harvest rows from
+``signoff sim signoff/fanrect.toml harvest`` at the three corners, once
+with ``--schematic`` and once on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (typ / slow / fast)
+     - Schematic (uA)
+     - First floorplan (uA)
+     - Abutted pumps (uA)
+   * - core bench, -10 dBm, 1.30 V
+     - 14.77 / 12.56 / 17.61
+     - 7.08 / 4.91 / 10.05
+     - 11.09 / 9.12 / 13.75
+   * - harvest, -10 dBm, 1.30 V, closed
+     - 14.60 / 12.73 / 16.98
+     - 4.04 / 2.07 / 6.92
+     - 8.32 / 6.31 / 10.98
+   * - harvest, -12 dBm, 1.60 V, open
+     - 5.88 / 4.26 / 7.92
+     - -0.25 / -0.27 / 0.42
+     - 1.14 / 0.21 / 2.88
+
+The pump caps now abut from stage to stage, so their bottom plates form
+the rf feed with no bus, and the hold caps sit above the diodes, 12 um
+from the pumps. The rf net carries 30.6 fF to vss, most of it the
+bottom plates' own area capacitance, and the core takes 7629 um2 in
+place of 9261 um2. The load and sensitivity rows are still missed with
+the frozen match, because the network Q near 13 turns the added 30 fF at
+rf and 5 to 10 fF on each middle node into a detuning. The match must be
+chosen again on the extracted core.

@@ -3,6 +3,7 @@
 #----------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -93,12 +94,36 @@ def test_missing_cell_fails(tmp_path):
 # drawn core
 #----------------------------------------------------------------------
 
-def test_drawn_core_passes(tmp_path):
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
     kit = os.environ.get("PDK_ROOT")
     assert kit, "PDK_ROOT is not set, so the core cannot be drawn"
+    folder = tmp_path_factory.mktemp("gds")
     environment = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout")
-    subprocess.run(["klayout", "-zz", "-rd", f"gds_folder={tmp_path}", "-r", "layout/rectifier.py"],
+    subprocess.run(["klayout", "-zz", "-rd", f"gds_folder={folder}", "-r", "layout/rectifier.py"],
                    check=True, cwd=ROOT, env=environment, capture_output=True)
-    code, out, _ = check(tmp_path / "fanrect_rectifier.gds", "--cell", "fanrect_rectifier")
+    return folder
+
+
+def test_drawn_core_passes(drawn):
+    code, out, _ = check(drawn / "fanrect_rectifier.gds", "--cell", "fanrect_rectifier")
     assert code == 0, out
     assert "rules: fanrect_rectifier: 0 violations" in out
+
+
+def test_junctions_match_the_drawn_wells(drawn):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(drawn / "fanrect_rectifier.gds"))
+    wells = db.Region(layout.cell("fanrect_rectifier").begin_shapes_rec(layout.layer(31, 0))).merged()
+    assert wells.count() == 6
+
+    text = (ROOT / "spice" / "fanrect_stage_wells.spice").read_text()
+    sizes = re.findall(r"isolbox\s+w=([\d.]+)u\s+l=([\d.]+)u", text)
+    assert len(sizes) == 2
+    for well in wells.each():
+        area = well.area() * layout.dbu ** 2
+        perimeter = well.perimeter() * layout.dbu
+        assert any(abs(area - float(w) * float(l)) < 1e-3 and abs(perimeter - 2 * (float(w) + float(l))) < 1e-3
+                   for w, l in sizes), (area, perimeter)
