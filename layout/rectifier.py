@@ -51,7 +51,9 @@ STRIP_X      = 0.07
 GATE_X       = 0.34
 ACTIVE_TOP   = 4.0
 
-# Diode-local bars and the well drawn around one diode
+# Diode-local bars and the well drawn around one diode. The junctions in
+# spice/fanrect_stage_wells.spice take their w and l from WELL_BOX, so a
+# change of the well must be made there too.
 ANODE_BAR    = (-0.62, -0.22)
 CATHODE_BAR  = (4.22, 4.62)
 BAR_RIGHT    = 9.9

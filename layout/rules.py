@@ -27,12 +27,19 @@ METALS    = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
 
 TIE_DISTANCE = 20.0
 
-# name, layers, line wider than, parallel run above, least space
+# rule, layer, line wider than, parallel run above, least space
 SPACINGS = [
-    ("M1.e",   ["Metal1"],                                   0.30,  1.0, 0.22),
-    ("Mn.e",   ["Metal2", "Metal3", "Metal4", "Metal5"],     0.39,  1.0, 0.24),
-    ("Mn.f",   ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"], 10.0, 10.0, 0.60),
-    ("TM2.bR", ["TopMetal2"],                                5.0,  50.0, 5.00),
+    ("M1.e",   "Metal1",     0.30,   1.0,  0.22),
+    ("M2.e",   "Metal2",     0.39,   1.0,  0.24),
+    ("M3.e",   "Metal3",     0.39,   1.0,  0.24),
+    ("M4.e",   "Metal4",     0.39,   1.0,  0.24),
+    ("M5.e",   "Metal5",     0.39,   1.0,  0.24),
+    ("M1.f",   "Metal1",    10.0,   10.0,  0.60),
+    ("M2.f",   "Metal2",    10.0,   10.0,  0.60),
+    ("M3.f",   "Metal3",    10.0,   10.0,  0.60),
+    ("M4.f",   "Metal4",    10.0,   10.0,  0.60),
+    ("M5.f",   "Metal5",    10.0,   10.0,  0.60),
+    ("TM2.bR", "TopMetal2",  5.0,   50.0,  5.00),
 ]
 
 # The tie's reach is a polygon inscribed in the 20 um circle, so a point
@@ -103,19 +110,18 @@ def latchup(layout, cell):
 
 def spacing(layout, cell):
     found = []
-    for rule, names, width, run, space in SPACINGS:
-        for name in names:
-            metal = region(layout, cell, METALS[name])
-            half = round(width / 2 / layout.dbu)
-            wide = metal.sized(-half).sized(half)
-            if wide.is_empty():
-                continue
-            pairs = metal.separation_check(wide, round(space / layout.dbu),
-                                           min_projection=round(run / layout.dbu) + 1)
-            for pair in pairs.each():
-                found.append(f"{rule:<7} {name} space {pair.distance() * layout.dbu:.3f} um "
-                             f"at {place(layout, pair.bbox())} beside a line wider than {width:g} um "
-                             f"over more than {run:g} um, least {space:g} um")
+    for rule, name, width, run, space in SPACINGS:
+        metal = region(layout, cell, METALS[name])
+        half = round(width / 2 / layout.dbu)
+        wide = metal.sized(-half).sized(half)
+        if wide.is_empty():
+            continue
+        pairs = metal.separation_check(wide, round(space / layout.dbu),
+                                       min_projection=round(run / layout.dbu) + 1)
+        for pair in pairs.each():
+            found.append(f"{rule:<7} {name} space {pair.distance() * layout.dbu:.3f} um "
+                         f"at {place(layout, pair.bbox())} beside a line wider than {width:g} um "
+                         f"over more than {run:g} um, least {space:g} um")
     return found
 
 

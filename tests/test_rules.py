@@ -35,8 +35,8 @@ def planted(tmp_path, case):
     ("latchup_far",        "LU.b",   "(0.000, 0.000; 1.000, 1.000)"),
     ("latchup_no_contact", "LU.b",   "(0.000, 0.000; 1.000, 1.000)"),
     ("metal1_close",       "M1.e",   "Metal1 space 0.200 um"),
-    ("metal3_close",       "Mn.e",   "Metal3 space 0.220 um"),
-    ("metal2_wide",        "Mn.f",   "Metal2 space 0.500 um"),
+    ("metal3_close",       "M3.e",   "Metal3 space 0.220 um"),
+    ("metal2_wide",        "M2.f",   "Metal2 space 0.500 um"),
     ("topmetal2_close",    "TM2.bR", "TopMetal2 space 4.000 um"),
 ])
 def test_planted_violation_is_reported(tmp_path, case, rule, where):

@@ -58,20 +58,20 @@ def latchup_no_contact(draw):
 
 
 CASES = {
-    "latchup_far":      latchup_far,
-    "latchup_near":     latchup_near,
-    "latchup_in_well":  latchup_in_well,
-    "latchup_long":     latchup_long,
+    "latchup_far":        latchup_far,
+    "latchup_near":       latchup_near,
+    "latchup_in_well":    latchup_in_well,
+    "latchup_long":       latchup_long,
     "latchup_no_contact": latchup_no_contact,
-    "metal1_close":     lambda draw: pair(draw, METAL1, 0.40, 0.16, 0.20, 5.0),
-    "metal1_spaced":    lambda draw: pair(draw, METAL1, 0.40, 0.16, 0.22, 5.0),
-    "metal1_short":     lambda draw: pair(draw, METAL1, 0.40, 0.16, 0.20, 1.0),
-    "metal1_narrow":    lambda draw: pair(draw, METAL1, 0.30, 0.16, 0.20, 5.0),
-    "metal3_close":     lambda draw: pair(draw, METAL3, 0.50, 0.20, 0.22, 3.0),
-    "metal2_wide":      lambda draw: pair(draw, METAL2, 12.0, 0.30, 0.50, 15.0),
-    "metal2_wide_short": lambda draw: pair(draw, METAL2, 12.0, 0.30, 0.50, 9.0),
-    "topmetal2_close":  lambda draw: pair(draw, TOPMETAL2, 6.0, 2.0, 4.0, 60.0),
-    "topmetal2_short":  lambda draw: pair(draw, TOPMETAL2, 6.0, 2.0, 4.0, 40.0),
+    "metal1_close":       lambda draw: pair(draw, METAL1, 0.40, 0.16, 0.20, 5.0),
+    "metal1_spaced":      lambda draw: pair(draw, METAL1, 0.40, 0.16, 0.22, 5.0),
+    "metal1_short":       lambda draw: pair(draw, METAL1, 0.40, 0.16, 0.20, 1.0),
+    "metal1_narrow":      lambda draw: pair(draw, METAL1, 0.30, 0.16, 0.20, 5.0),
+    "metal3_close":       lambda draw: pair(draw, METAL3, 0.50, 0.20, 0.22, 3.0),
+    "metal2_wide":        lambda draw: pair(draw, METAL2, 12.0, 0.30, 0.50, 15.0),
+    "metal2_wide_short":  lambda draw: pair(draw, METAL2, 12.0, 0.30, 0.50, 9.0),
+    "topmetal2_close":    lambda draw: pair(draw, TOPMETAL2, 6.0, 2.0, 4.0, 60.0),
+    "topmetal2_short":    lambda draw: pair(draw, TOPMETAL2, 6.0, 2.0, 4.0, 40.0),
 }
 
 
