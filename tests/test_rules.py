@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -112,8 +113,6 @@ def test_drawn_core_passes(drawn):
 
 
 def test_junctions_match_the_drawn_wells(drawn):
-    import klayout.db as db
-
     layout = db.Layout()
     layout.read(str(drawn / "fanrect_rectifier.gds"))
     wells = db.Region(layout.cell("fanrect_rectifier").begin_shapes_rec(layout.layer(31, 0))).merged()
