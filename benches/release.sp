@@ -12,7 +12,8 @@ rrf     rf     0      10
 rload   vout   0      120k
 
 * store held above the rising threshold
-vstore  vhold  0      1.5
+.param  vpreset = 1.5
+vstore  vhold  0      {vpreset}
 rhold   vhold  vstore 100
 
 * PD driven high through 10 kohm until the bench switch opens at 1 us
@@ -21,6 +22,15 @@ rpd     pdrive pdsw   10k
 sdrive  pdsw   pd     ctl    0      driver
 vctl    ctl    0      pwl(0 1 1u 1 1.001u 0)
 .model  driver sw(vt=0.5 vh=0.1 ron=10 roff=1e15)
+
+* Newton start
+* Without RF the chain's inner nodes sit at levels set by picoampere
+* diode leakage, and at the slow corner Newton does not find them
+* unaided. The starts are the typical corner's settled levels. The
+* detector's boost node has no DC path but leakage while PD is asserted.
+.nodeset v(xdut.xrect.m1)={vpreset/10} v(xdut.xrect.s1)={vpreset/5} v(xdut.xrect.m2)={vpreset/3}
++        v(xdut.xrect.s2)={vpreset/2} v(xdut.sense)={0.7*vpreset} v(xdut.xpgood.fb)=0
+.include benches/limiter_start.spice
 
 .control
 set num_threads=1

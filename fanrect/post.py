@@ -18,6 +18,7 @@ CLOSED_GATE_SHARE = 0.1
 TAP_SETTLED_SHARE = 0.95
 MAIN_AVERAGE_CYCLES = 20
 MAIN_SLOPE_CYCLES = 500
+OPEN_AVERAGE_S = 200e-9
 
 
 class BenchError(Exception):
@@ -166,6 +167,34 @@ def idle():
     emit("istore_na", 1e9 * current)
 
 
+#----------------------------------------------------------------------
+# collapse
+#----------------------------------------------------------------------
+
+def collapse():
+    data = waveform("collapse", ["v(vstore)", "v(pgood)", "v(xdut.xswitch.gate)", "v(vout)"])
+    time = data["time"]
+    vstore = data["v(vstore)"]
+    edges = measure.logic_edges(time, data["v(pgood)"], vstore, LOGIC_FLOOR_V)
+    if not edges or edges[0][1] != "rise" or edges[0][0] > time[0]:
+        raise BenchError(f"PGOOD was not high at the start of the collapse: {edges}")
+    falls = [edge for edge in edges if edge[1] == "fall"]
+    if not falls:
+        raise BenchError(f"PGOOD never fell: {edges}")
+
+    stop = float(time[-1])
+    start = stop - OPEN_AVERAGE_S
+    if start <= falls[0][0]:
+        raise BenchError(f"run ends {1e9 * (stop - falls[0][0]):.0f} ns after the PGOOD fall")
+    gate = measure.average(time, data["v(xdut.xswitch.gate)"], start, stop)
+    level = measure.average(time, vstore, start, stop)
+    if level < LOGIC_FLOOR_V:
+        raise BenchError(f"VSTORE ends at {level:.3f} V, too low to judge the switch")
+    emit("fall_v", falls[0][2])
+    emit("extra_edges", len(edges) - 2)
+    emit("gate_share", gate / level)
+
+
 BENCHES = {
     "harvest": harvest,
     "pgood": pgood,
@@ -173,6 +202,7 @@ BENCHES = {
     "startup": startup,
     "main": main_bench,
     "idle": idle,
+    "collapse": collapse,
 }
 
 

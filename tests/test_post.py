@@ -3,6 +3,7 @@
 #----------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +11,7 @@ import pytest
 from fanrect import post
 
 FREQ = 915e6
+CASES = Path(__file__).parent / "cases"
 
 
 def write(folder, bench, columns):
@@ -185,3 +187,66 @@ def test_idle_current_sign(bench_env, capsys):
 
 def test_unknown_bench_is_refused(bench_env):
     assert post.run(["nosuchbench"]) == 2
+
+
+#----------------------------------------------------------------------
+# collapse
+#----------------------------------------------------------------------
+
+def drain(fall_v, gate_share=1.0, glitch_at=None, high_at_start=True):
+    time = np.linspace(0.0, 4e-6, 8001)
+    vstore = 1.5 * np.exp(-time / 2.42e-6)
+    fell = vstore < fall_v
+    vstore = np.where(fell, np.maximum(vstore, fall_v - 0.02), vstore)
+    high = ~fell if high_at_start else fell
+    if glitch_at is not None:
+        high |= (time > glitch_at) & (time < glitch_at + 50e-9)
+    gate = np.where(fell, gate_share * vstore, 0.0)
+    return {
+        "time": time,
+        "v(vstore)": vstore,
+        "v(pgood)": np.where(high, vstore, 0.0),
+        "v(xdut.xswitch.gate)": gate,
+        "v(vout)": np.where(fell, 0.0, vstore),
+    }
+
+
+def test_collapse_fall_level_and_open_switch(bench_env, capsys):
+    write(bench_env, "collapse", drain(0.95))
+    assert post.run(["collapse"]) == 0
+    found = figures(capsys)
+    assert found["fall_v"] == pytest.approx(0.95, abs=2e-3)
+    assert found["extra_edges"] == 0
+    assert found["gate_share"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_collapse_reads_a_half_open_gate(bench_env, capsys):
+    write(bench_env, "collapse", drain(0.95, gate_share=0.5))
+    assert post.run(["collapse"]) == 0
+    assert figures(capsys)["gate_share"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_collapse_takes_the_first_fall_and_counts_a_glitch(bench_env, capsys):
+    write(bench_env, "collapse", drain(1.05, glitch_at=3e-6))
+    assert post.run(["collapse"]) == 0
+    found = figures(capsys)
+    assert found["fall_v"] == pytest.approx(1.05, abs=2e-3)
+    assert found["extra_edges"] == 2
+
+
+def test_collapse_fails_when_pgood_starts_low(bench_env, capsys):
+    write(bench_env, "collapse", drain(0.95, high_at_start=False))
+    assert post.run(["collapse"]) == 1
+    assert "not high at the start" in capsys.readouterr().err
+
+
+def test_collapse_fails_when_pgood_never_falls(bench_env, capsys):
+    write(bench_env, "collapse", drain(0.1))
+    assert post.run(["collapse"]) == 1
+
+
+def test_collapse_fails_on_a_garbled_or_missing_file(bench_env, capsys):
+    assert post.run(["collapse"]) == 1
+    (bench_env / "collapse.dat").write_text(
+        (CASES / "garbled.dat").read_text().replace("i(vhold)", "v(vstore)"))
+    assert post.run(["collapse"]) == 1
