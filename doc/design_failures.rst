@@ -129,6 +129,68 @@ Tighter tolerances, trapezoidal integration and several circuit changes
 only moved the stall to other samples. The pgood bench now caps the step
 at 20 ns and carries the storage capacitor on VSTORE.
 
+2.9 PGOOD late on a fast collapse
+---------------------------------
+
+In the collapse bench (a 1.5 V store drained into 120 kohm through the
+switch, 0.38 to 0.46 V/us through the falling threshold) the first cut
+held PGOOD high to the end of the 4 us run (0.51 V) at typ and slow, and the switch opened
+only once its gate drive ran out near 0.6 V. At fast PGOOD fell at
+0.586 V. The comparator node cmp (about 12 fF) slews on the difference
+of two currents of a few nA, and that difference grows by only about
+0.6 nA for each 10 mV of VSTORE past the threshold, so the node needs
+microseconds to cross the inverter. The speed-up capacitors also draw
+about 60 nA from the foot during the fall, which halves both comparator
+currents. The lag grows with about the square root of the slew, and
+even the pgood sweep (0.018 V/us) reads 44 to 71 mV below a fall at
+0.0004 V/us, which gave 1.074 V (typ), 1.106 V (slow) and 1.019 V (fast).
+
+The detector now has a falling-edge boost: 74 fF from VSTORE through an
+NMOS follower, whose gate is the foot, pulls cmp down while VSTORE
+falls, and a diode returns the follower's source after a rise. No
+current flows at rest, so iq, pd_leak and the rising threshold are
+unchanged. With 96 fF the fall at ff_hot_high came at 1.075 V, above
+the 1.037 V of a 0.0004 V/us fall there. With 74 fF no corner falls
+above that slow-fall level for loads from 30 kohm to 960 kohm. Doubling
+every comparator device as well lowered the fall to 0.69 to 0.88 V over
+the seven corners, because the node capacitance grew with the currents.
+The table gives the collapse figures at 120 kohm on the schematic. The
+first-cut and 74 fF columns come from signoff sim, the others from the
+same decks run by hand in ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First cut (V)
+     - 54 fF (V)
+     - 74 fF (V)
+     - 96 fF (V)
+   * - typ
+     - no fall
+     - 0.915
+     - 0.988
+     - 1.036
+   * - slow
+     - no fall
+     - 0.888
+     - 0.962
+     - 1.007
+   * - fast
+     - 0.586
+     - 0.873
+     - 0.939
+     - 0.999
+
+2.10 Boost node left floating under PD
+--------------------------------------
+
+With PD asserted the foot is at VSS and the boost node fb has no DC path
+but leakage. At the slow corner the wake bench's operating point then
+failed, ngspice fell back to a transient operating point, the limiter
+started tripped, VSTORE fell from 1.65 V to 0.7 V and PGOOD never rose.
+The wake and release benches now give Newton a start at fb (section 4.6).
+
 3 Limiter
 =========
 
@@ -285,3 +347,24 @@ reader field comes up. The figure at slow and typ moved by less than
 The first stress bench printed vmax_v from a run that stopped early, and
 the first limiter_loop bench printed 180 deg after a failed operating
 point. Both now print no figure in those cases, so the row fails.
+
+4.5 Release bench on the transient fallback
+-------------------------------------------
+
+The release bench reached its operating point at the slow corner only
+through ngspice's transient fallback, and the first cut's 1.40 us for
+pd_release came from that run. Without RF the chain's inner nodes sit at
+levels set by picoampere diode leakage, which Newton did not find. A
+Newton start at one and two tenths, one third, one half and 0.7 of
+VSTORE on m1, s1, m2, s2 and sense, close to the settled levels at typ,
+and the limiter's tap start give a real operating point at all seven
+corners, and pd_release at slow is 1.28 us.
+
+4.6 Wake bench on the transient fallback
+----------------------------------------
+
+After the boost of note 2.10 was added, the wake bench at slow fell back
+to a transient operating point and VSTORE collapsed. The wake bench now
+carries the release bench's chain start and a start of 0 V at the boost
+node, which converge at typ, slow, fast and the four crossings. The
+slow wake is 222 cycles.

@@ -58,14 +58,13 @@ xhys    hys    trip   vss    vss    sg13_hv_nmos w=1u   l=0.45u        $ switch,
 xpdcmp  cmp    pd     vss    vss    sg13_hv_nmos w=1u   l=0.45u        $ minimum, overrides the mirror
 
 * falling-edge boost
-* The comparator node slews on the small difference of two nA currents,
-* so on a fast fall it lags VSTORE by 0.3 V or more. While VSTORE falls,
-* xcfall draws its charge through xfollow from cmp, and xfrest takes
-* the rising-edge charge. Sized so that the fall never comes above the
-* threshold of a slow sweep at any corner.
-xcfall  vstore fb                   cap_cmim     w=7u   l=7u           $ 74 fF
-xfollow cmp    foot   fb     vss    sg13_hv_nmos w=1u   l=1u           $ follower, zero current at rest
-xfrest  fb     fb     vss    vss    sg13_hv_nmos w=1u   l=1u           $ returns fb to rest after a rise
+* The comparator node slews on the difference of two currents of a few
+* nA, so a fast fall of VSTORE left PGOOD high far below the falling
+* threshold. While VSTORE falls, xcfall draws its charge from cmp through
+* xfollow, and xfrest takes the charge of a rise. Nothing flows at rest.
+xcfall  vstore fb                   cap_cmim     w=7u   l=7u           $ 74 fF, most that never falls above a near-DC sweep
+xfollow cmp    foot   fb     vss    sg13_hv_nmos w=1u   l=1u           $ passes the whole cap current
+xfrest  fb     fb     vss    vss    sg13_hv_nmos w=1u   l=1u           $ same as xfollow
 
 * inverter
 xtripp  trip   cmp    vstore vstore sg13_hv_pmos w=1u   l=0.45u        $ minimum, loads only two gates
