@@ -18,17 +18,20 @@ rpd   pddrv pd    10k
 * preset
 * VSTORE starts at 1.30 V plus the switch drop at 10.8 uA, the chain at
 * its settled levels with RF, and every other node comes from the
-* operating point with PGOOD high.
+* operating point with PGOOD high and the switch closed. The detector
+* state is held with .ic because the preset sits inside the hysteresis
+* band, where a .nodeset on PGOOD left the switch open at the slow corner.
 .param   vpreset = 1.305
 .ic      v(vstore)={vpreset}
 .ic      v(xdut.xrect.s1)={vpreset/3} v(xdut.xrect.s2)={2*vpreset/3}
 +        v(xdut.xrect.m1)={vpreset/6} v(xdut.xrect.m2)={vpreset/2} v(xdut.sense)={5*vpreset/6}
-.nodeset v(pgood)={vpreset} v(vout)=1.30
+.ic      v(pgood)={vpreset} v(xdut.xpgood.trip)=0 v(vout)=1.30
 
 .include benches/limiter_start.spice
 
 .save v(vout) v(vstore)
-.tran {1/(40*freq)} {4000/freq} {3400/freq} {1/(40*freq)}
+.param   cycles = 7000
+.tran {1/(40*freq)} {cycles/freq} {(cycles-600)/freq} {1/(40*freq)}
 
 .control
 set num_threads=1
