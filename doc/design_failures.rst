@@ -368,3 +368,24 @@ to a transient operating point and VSTORE collapsed. The wake bench now
 carries the release bench's chain start and a start of 0 V at the boost
 node, which converge at typ, slow, fast and the four crossings. The
 slow wake is 222 cycles.
+
+4.7 Main bench started with the switch open
+-------------------------------------------
+
+The main bench set PGOOD high with a .nodeset, but its preset of 1.305 V
+lies inside the hysteresis band, and at the slow corner the operating
+point came out with PGOOD low. The store then charged with the switch
+open to the rising threshold, the switch closed near 1.60 V, and VOUT
+decayed from above with a time constant of about 1750 RF cycles. A
+10000-cycle run at slow read 1.4512 V at cycle 4000, where the bench
+stopped, against 1.4229 V at cycle 10000, so the 4000-cycle figure was
+28 mV high. The presets of 1.25 and 1.35 V gave 1.4503 and 1.4479 V
+(2.4 mV apart) because neither preset was used.
+
+The detector state (PGOOD and the Schmitt output) is now held with .ic
+as in the harvest bench, so the switch is closed from t = 0 and VOUT
+rises to its settled level from below. The run is 7000 cycles, four
+time constants, because 4000 cycles leave about a tenth of the preset
+error. At slow the presets of 1.25 and 1.35 V now end at 1.4188 and
+1.4206 V, 1.8 mV apart, with end slopes of 1.0 and 0.4 mV over the last
+500 cycles. Each run took 7.3 minutes with two runs in parallel.
