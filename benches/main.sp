@@ -30,6 +30,7 @@ rpd   pddrv pd    10k
 .include benches/limiter_start.spice
 
 .save v(vout) v(vstore)
+* about four storage time constants at the slow corner
 .param   cycles = 7000
 .tran {1/(40*freq)} {cycles/freq} {(cycles-600)/freq} {1/(40*freq)}
 
