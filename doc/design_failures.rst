@@ -348,6 +348,50 @@ The first stress bench printed vmax_v from a run that stopped early, and
 the first limiter_loop bench printed 180 deg after a failed operating
 point. Both now print no figure in those cases, so the row fails.
 
+4.5 Release bench on the transient fallback
+-------------------------------------------
+
+The release bench reached its operating point at the slow corner only
+through ngspice's transient fallback, and the first cut's 1.40 us for
+pd_release came from that run. Without RF the chain's inner nodes sit at
+levels set by picoampere diode leakage, which Newton did not find. A
+Newton start at one and two tenths, one third, one half and 0.7 of
+VSTORE on m1, s1, m2, s2 and sense, close to the settled levels at typ,
+and the limiter's tap start give a real operating point at all seven
+corners, and pd_release at slow is 1.28 us.
+
+4.6 Wake bench on the transient fallback
+----------------------------------------
+
+After the boost of note 2.10 was added, the wake bench at slow fell back
+to a transient operating point and VSTORE collapsed. The wake bench now
+carries the release bench's chain start and a start of 0 V at the boost
+node, which converge at typ, slow, fast and the four crossings. The
+slow wake is 222 cycles.
+
+4.7 Main bench started with the switch open
+-------------------------------------------
+
+The main bench set PGOOD high with a .nodeset, but its preset of 1.305 V
+lies inside the hysteresis band, and at the slow corner the operating
+point came out with PGOOD low. The store then charged with the switch
+open to the rising threshold, the switch closed near 1.60 V, and VOUT
+decayed from above with a time constant of about 1750 RF cycles. A
+10000-cycle run at slow read 1.4512 V at cycle 4000, where the bench
+stopped, against 1.4229 V at cycle 10000, so the 4000-cycle figure was
+28 mV high. The presets of 1.25 and 1.35 V gave 1.4503 and 1.4479 V
+(2.4 mV apart) because neither preset was used.
+
+The detector state (PGOOD and the Schmitt output) is now held with .ic
+as in the harvest bench, so the switch is closed from t = 0 and VOUT
+rises to its settled level from below. The run is 7000 cycles, four
+time constants, because 4000 cycles leave about a tenth of the preset
+error. At slow the presets of 1.25 and 1.35 V now end at 1.4188 and
+1.4206 V, 1.8 mV apart, with end slopes of 1.0 and 0.4 mV over the last
+500 cycles. Each run took 7.3 minutes with two runs in parallel.
+
+5 Layout
+========
 
 The figures in this section come from the drawn core extracted by
 signoff (capacitance only) with the L-match of benches/match.spice
@@ -402,48 +446,3 @@ place of 9261 um2. The load and sensitivity rows are still missed with
 the frozen match, because the network Q near 13 turns the added 30 fF at
 rf and 5 to 10 fF on each middle node into a detuning. The match must be
 chosen again on the extracted core.
-=======
-4.5 Release bench on the transient fallback
--------------------------------------------
-
-The release bench reached its operating point at the slow corner only
-through ngspice's transient fallback, and the first cut's 1.40 us for
-pd_release came from that run. Without RF the chain's inner nodes sit at
-levels set by picoampere diode leakage, which Newton did not find. A
-Newton start at one and two tenths, one third, one half and 0.7 of
-VSTORE on m1, s1, m2, s2 and sense, close to the settled levels at typ,
-and the limiter's tap start give a real operating point at all seven
-corners, and pd_release at slow is 1.28 us.
-
-4.6 Wake bench on the transient fallback
-----------------------------------------
-
-After the boost of note 2.10 was added, the wake bench at slow fell back
-to a transient operating point and VSTORE collapsed. The wake bench now
-carries the release bench's chain start and a start of 0 V at the boost
-node, which converge at typ, slow, fast and the four crossings. The
-slow wake is 222 cycles.
-
-4.7 Main bench started with the switch open
--------------------------------------------
-
-The main bench set PGOOD high with a .nodeset, but its preset of 1.305 V
-lies inside the hysteresis band, and at the slow corner the operating
-point came out with PGOOD low. The store then charged with the switch
-open to the rising threshold, the switch closed near 1.60 V, and VOUT
-decayed from above with a time constant of about 1750 RF cycles. A
-10000-cycle run at slow read 1.4512 V at cycle 4000, where the bench
-stopped, against 1.4229 V at cycle 10000, so the 4000-cycle figure was
-28 mV high. The presets of 1.25 and 1.35 V gave 1.4503 and 1.4479 V
-(2.4 mV apart) because neither preset was used.
-
-The detector state (PGOOD and the Schmitt output) is now held with .ic
-as in the harvest bench, so the switch is closed from t = 0 and VOUT
-rises to its settled level from below. The run is 7000 cycles, four
-time constants, because 4000 cycles leave about a tenth of the preset
-error. At slow the presets of 1.25 and 1.35 V now end at 1.4188 and
-1.4206 V, 1.8 mV apart, with end slopes of 1.0 and 0.4 mV over the last
-500 cycles. Each run took 7.3 minutes with two runs in parallel.
-
-5 Layout
-=
