@@ -5,10 +5,10 @@ fanrect limiter_loop: phase margin of the shunt limiter loop
 * VSTORE carries the rectifier, the store and the limiter. The detector
 * and the switch are left out because their hysteresis gives the solver
 * false operating points here, and they add only about 1 uA and a few
-* tens of fF to VSTORE. The loop is broken between the limiter's driver
-* node (drive) and the shunt gate (gate) by the limiter's own probe pair,
-* vprobe (0 V in series) and iprobe (0 A into gate), which only this
-* bench excites.
+* tens of fF to VSTORE. The limiter's sub-blocks are placed here one by
+* one, and the loop is broken between the shunt sense's output (drive)
+* and the shunt gate (gate) by the probe pair vprobe (0 V in series) and
+* iprobe (0 A into gate).
 *
 *   run 1, vprobe ac 1:  V1 = v(gate)
 *   run 2, iprobe ac 1:  I2 = i(vprobe)
@@ -25,8 +25,14 @@ fanrect limiter_loop: phase margin of the shunt limiter loop
 xrect  rf vstore sense nw1 nw2 nw3 nw4 nw5 nw6 0  fanrect_rectifier
 xwells nw1 nw2 nw3 nw4 nw5 nw6 0                  fanrect_wells
 xstore vstore 0     fanrect_store
-xlimit rf sense vstore 0  fanrect_limiter
+xsense vstore drive 0     fanrect_shunt_sense
+xshunt vstore gate 0      fanrect_shunt
+xreg   rf sense vstore 0  fanrect_regulator
 xmatch rf 0  fanrect_match pin=-100 freq={freq}
+
+* Tian probes
+vprobe drive gate  dc 0
+iprobe 0     gate  dc 0
 
 * clamp current
 * The limiter settles on its clamp only through its own slow loop, and a
@@ -47,7 +53,7 @@ lfeed  feed  vstore  1meg
 * limit and the divider taps as a starting point. A run whose current
 * misses iclamp by more than 10 % prints no figure.
 .options itl1=1000 abstol=1e-15
-.nodeset v(xlimit.n1)={vhold/4} v(xlimit.n2)={vhold/2} v(xlimit.n3)={3*vhold/4}
+.nodeset v(xsense.n1)={vhold/4} v(xsense.n2)={vhold/2} v(xsense.n3)={3*vhold/4}
 
 .control
 set num_threads=1
@@ -74,16 +80,16 @@ if vstore_v > 1.0
 end
 
 * run 1, voltage injection
-alter @v.xlimit.vprobe[acmag] = 1
-alter @i.xlimit.iprobe[acmag] = 0
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
 ac dec 20 10 10g
-let v1 = v(xlimit.gate)
+let v1 = v(gate)
 
 * run 2, current injection
-alter @v.xlimit.vprobe[acmag] = 0
-alter @i.xlimit.iprobe[acmag] = 1
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
 ac dec 20 10 10g
-let i2 = i(v.xlimit.vprobe)
+let i2 = i(vprobe)
 let loop = (i2 - ac1.v1) / (ac1.v1 - i2 - 1)
 let gain_db = db(loop)
 let phase_deg = 180 / pi * cph(loop)

@@ -236,6 +236,78 @@ attempts was taken into the design. The row stays open with its best
 figure, and a shunt at the RF pin, which would change the architecture,
 was not simulated.
 
+3.8 Set point from summed thresholds
+------------------------------------
+
+The regulator's set point must lie from 1.15 to 1.24 V at every corner.
+Any sum of device thresholds that reaches 1.2 V spreads far more than
+that. At 5 to 10 nA the hv NMOS needs 0.38 to 0.60 V, the hv PMOS 0.48
+to 0.73 V and the lv PMOS 0.19 to 0.37 V (fast to slow, scratch operating
+points), so a stack of two such drops spreads by about 0.5 V. Only the
+difference between an hv and an lv NMOS at one current stays flat (0.343
+to 0.362 V with both sources at VSS).
+
+3.9 Threshold difference with a raised source
+---------------------------------------------
+
+A servo that compared taps of a VSTORE-referenced diode string with an
+hv-lv pair failed, because the pair's common source follows the taps.
+The hv-lv difference grows with the source-bulk voltage, from 0.37 V at
+0 V to 0.62 V at 1.8 V (typical, 5 nA), which would move the set point
+by several hundred millivolts over the VSTORE range. The regulator now
+generates a ground-referenced difference z (the lv source lifted to z),
+which is 0.328 to 0.334 V over the three corners, and transfers 3 z to
+VSTORE with two matched diode strings that carry the same current.
+
+3.10 Operating point lost on the detector drain
+-----------------------------------------------
+
+With a cascode between the peak detector and its output, the node
+between them was held only by two devices in subthreshold, and the
+operating point of the held-store benches failed at the typical corner
+(gmin and source stepping failed, transient fallback). The transient
+fallback then started the run with the detector tripped. A small sink
+from the servo's current copy (xml) now gives the node a DC path, and the
+operating point converges.
+
+3.11 Detector latched by the RF swing
+-------------------------------------
+
+With VSTORE held at 1.60 V and 0 dBm at the typical corner, the detector
+output fell on the first field rise and did not recover. The actuator
+gate stayed at 1.54 V and the watched voltage at 0.93 V, well under the
+set point, for the whole 300-cycle run (scratch runs). The sense node's
+swing couples through the detector device into its drain, and the
+cascode rectifies that charge out of the output node faster than the
+nanoampere pull-up restores it. The regulator is then fully on whenever
+it has once tripped, which holds the device voltage down but is not the
+proportional control that the design calls for. This is open.
+
+3.12 Servo strings too slow for a cold start
+--------------------------------------------
+
+The servo strings carry 0.5 to 5 nA, so the drop from VSTORE to f builds
+up over microseconds. During an 800-cycle cold start at 0 dBm the drop
+stays near zero, and the set point falls back to the detector's own
+threshold, which held the watched voltage at 1.06 to 1.08 V (typical)
+and 1.16 V (slow) in scratch runs. This errs on the safe side for
+stress. In benches that start from an operating point the drop is set
+by the servo.
+
+3.13 Storage-node shunt in the specification's form
+---------------------------------------------------
+
+A sense of two or three lv PMOS diodes from VSTORE into an rhigh
+resistor, whose top and a tap of the resistor drove the threshold-
+difference pair, was simulated alone with DC sweeps. Three diodes with
+2 x 1500 um of rhigh clamped 0.5 mA at 1.924, 2.069 and 1.737 V
+(typical, slow, fast) and drew 62, 32 and 153 nA at 1.60 V, so it misses
+clamp_level at slow and clamp_leak at fast. Two diodes did not trip
+below 3.0 V. A resistive sense draws close to its trip current just
+below the trip, and each stacked diode adds about 0.09 V of spread over
+the corners. The first cut's matched divider is kept as the sense, and
+the specification's form stays open.
+
 4 Benches
 =========
 

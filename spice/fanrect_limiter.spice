@@ -1,72 +1,11 @@
 *----------------------------------------------------------------------
-* fanrect_limiter.spice  threshold-difference shunt limiter on VSTORE
+* fanrect_limiter.spice  storage-node shunt and RF regulator
 *----------------------------------------------------------------------
-* The limiter trips where VSTORE / 4 equals the gate-source difference of
-* an hv and an lv NMOS at the current ratio that xmh and the output
-* mirrors set. The two threshold kinds move together over process and
-* temperature, so the clamp moves far less than a diode stack would, and
-* no current flows below the trip except the divider's and the tail's.
 
 .subckt fanrect_limiter rf sense vstore vss
 
-*----------------------------------------------------------------------
-* divider, VSTORE / 4 steps
-*----------------------------------------------------------------------
-* Each diode sits in its own n-well with the well at its source, so all
-* four carry the same current and the taps divide exactly.
-xd4   n3    n3    vstore  vstore  sg13_lv_pmos  w=0.15u  l=50u   $ 4 nA at ff 85 C and 1.6 V, 40 pA at ss -20 C and 1.5 V
-xd3   n2    n2    n3      n3      sg13_lv_pmos  w=0.15u  l=50u   $ same as xd4
-xd2   n1    n1    n2      n2      sg13_lv_pmos  w=0.15u  l=50u   $ same as xd4
-xd1   vss   vss   n1      n1      sg13_lv_pmos  w=0.15u  l=50u   $ same as xd4
-
-* The capacitors set the division on fast edges, where the diodes are far
-* too slow. xcu makes up for the tail and pair gates that load tap n2.
-xc4   vstore  n3   cap_cmim  w=10u  l=10u   $ 150 fF, large against the tap loads
-xc3   n3      n2   cap_cmim  w=10u  l=10u   $ same as xc4
-xc2   n2      n1   cap_cmim  w=10u  l=10u   $ same as xc4
-xc1   n1      vss  cap_cmim  w=10u  l=10u   $ same as xc4
-xcu   vstore  n2   cap_cmim  w=4u   l=4u    $ 24 fF, balances the gate load on n2 at ss -20 C
-
-*----------------------------------------------------------------------
-* threshold-difference pair
-*----------------------------------------------------------------------
-* Balance at n2 - n1 = VSTORE / 4. For 1 um square devices the hv-lv
-* difference is near 0.37 V and stays within about 15 mV over the corners
-* from 30 nA to 300 nA per square.
-xmh   a     n2    sp    vss   sg13_hv_nmos  w=0.9u  l=1u     $ with the 1:2 pull-down mirror, sets the trip near 1.7 V at ss -20 C
-xml   cl    n1    sp    vss   sg13_lv_nmos  w=1u    l=1u     $ 1 um square, where the difference is flattest
-xmc   c     n3    cl    vss   sg13_hv_nmos  w=1u    l=0.5u   $ cascode, keeps xml under 1.2 V with VSTORE at 3 V
-xtl   sp    n2    vss   vss   sg13_hv_nmos  w=0.15u l=50u    $ tail, 1 nA at ss -20 C and 10 nA at ff 85 C at 1.6 V, small gate load on n2
-
-* Rising VSTORE pushes current through xcb into xmm, and xt2 adds ten
-* times that to the tail, so the pair follows a power-up edge and holds
-* the gate down against xcf during a slow start. The boost is zero at DC.
-xcb   vstore  m    cap_cmim  w=6u  l=6u             $ 54 fF, boost of 0.3 uA at 0.6 mV/ns
-xmm   m     m     vss   vss   sg13_hv_nmos  w=0.3u  l=1u     $ boost mirror input
-xt2   sp    m     vss   vss   sg13_hv_nmos  w=3u    l=1u     $ ten times xmm
-
-*----------------------------------------------------------------------
-* output mirrors
-*----------------------------------------------------------------------
-xpa   a     a     vstore  vstore  sg13_hv_pmos  w=2u  l=1u   $ wide, low headroom at 1 V
-xpb   drive a     vstore  vstore  sg13_hv_pmos  w=2u  l=1u   $ pulls the gate up with the hv current
-xpc   c     c     vstore  vstore  sg13_hv_pmos  w=2u  l=1u   $ same as xpa
-xpd   e     c     vstore  vstore  sg13_hv_pmos  w=2u  l=1u   $ same as xpa
-xne   e     e     vss     vss     sg13_hv_nmos  w=2u  l=1u   $ same as xpa
-xnf   drive e     vss     vss     sg13_hv_nmos  w=4u  l=1u   $ twice xne, holds the gate down during a slow start
-
-* Tian loop probes, electrically absent outside limiter_loop
-vprobe  drive  gate  dc 0
-iprobe  vss    gate  dc 0
-
-*----------------------------------------------------------------------
-* shunt
-*----------------------------------------------------------------------
-* xcf gives the loop its zero and lifts the gate on fast edges. xrs
-* bounds the current at 3.0 V to under 3 mA, since the gate can then
-* reach VSTORE.
-xcf   vstore  drive  cap_cmim  w=4u  l=4u                     $ 24 fF, larger stalls a slow start at ss -20 C
-xsh   vstore  gate  sr    vss   sg13_hv_nmos  w=24u  l=0.5u  ng=4  $ 0.5 mA within 20 mV of the 1 uA point at ss -20 C
-xrs   sr    vss   vss   rppd  w=2u  l=4u  b=0                  $ 520 ohm degeneration
+xsense  vstore gate vss             fanrect_shunt_sense
+xshunt  vstore gate vss             fanrect_shunt
+xreg    rf sense vstore vss         fanrect_regulator
 
 .ends fanrect_limiter
