@@ -2,13 +2,15 @@ fanrect limiter_loop: phase margin of the shunt limiter loop
 *----------------------------------------------------------------------
 * limiter_loop.sp  Tian double injection at the shunt gate
 *----------------------------------------------------------------------
-* VSTORE carries the rectifier, the store and the limiter. The detector
+* VSTORE carries the rectifier, the store and the shunt. The detector
 * and the switch are left out because their hysteresis gives the solver
 * false operating points here, and they add only about 1 uA and a few
-* tens of fF to VSTORE. The limiter's sub-blocks are placed here one by
-* one, and the loop is broken between the shunt sense's output (drive)
-* and the shunt gate (gate) by the probe pair vprobe (0 V in series) and
-* iprobe (0 A into gate).
+* tens of fF to VSTORE. The RF regulator is left out as well, because
+* its nanoampere servo makes Newton fail at the slow corner, and it adds
+* about 20 nA and a few tens of fF to VSTORE. The shunt's two sub-blocks
+* are placed here, and the loop is broken between the shunt sense's
+* output (drive) and the shunt gate (gate) by the probe pair vprobe (0 V
+* in series) and iprobe (0 A into gate).
 *
 *   run 1, vprobe ac 1:  V1 = v(gate)
 *   run 2, iprobe ac 1:  I2 = i(vprobe)
@@ -27,7 +29,6 @@ xwells nw1 nw2 nw3 nw4 nw5 nw6 0                  fanrect_wells
 xstore vstore 0     fanrect_store
 xsense vstore drive 0     fanrect_shunt_sense
 xshunt vstore gate 0      fanrect_shunt
-xreg   rf sense vstore 0  fanrect_regulator
 xmatch rf 0  fanrect_match pin=-100 freq={freq}
 
 * Tian probes

@@ -286,8 +286,9 @@ proportional control that the design calls for. This is open.
 3.12 Servo strings too slow for a cold start
 --------------------------------------------
 
-The servo strings carry 0.5 to 5 nA, so the drop from VSTORE to f builds
-up over microseconds. During an 800-cycle cold start at 0 dBm the drop
+The servo strings carry 0.2 to 2 nA (typical to fast), so the drop from
+VSTORE to f builds up over microseconds. During an 800-cycle cold start
+at 0 dBm the drop
 stays near zero, and the set point falls back to the detector's own
 threshold, which held the watched voltage at 1.06 to 1.08 V (typical)
 and 1.16 V (slow) in scratch runs. This errs on the safe side for
@@ -307,6 +308,44 @@ below 3.0 V. A resistive sense draws close to its trip current just
 below the trip, and each stacked diode adds about 0.09 V of spread over
 the corners. The first cut's matched divider is kept as the sense, and
 the specification's form stays open.
+
+3.14 Stress with the RF regulator
+---------------------------------
+
+The regulator was simulated in three forms on the schematic. The first
+two were scratch copies of the design, and the third is the design as
+it stands. The table gives the stress figure (largest device voltage of
+the 800-cycle cold start at 0 dBm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - slow (V)
+     - typ (V)
+     - fast (V)
+   * - 1: detector and replica with an ideal drop of 1.10 V from VSTORE
+       to f (scratch only)
+     - not run
+     - 1.081
+     - not run
+   * - 2: servo with two 11-diode strings (scratch)
+     - 1.162
+     - 1.084
+     - not run
+   * - 3: design as it stands (three-diode strings, note 3.12)
+     - 1.140
+     - 1.072
+     - 0.989
+
+The stress row is met at the three corners, but the figure comes from
+the detector's own threshold (note 3.12) and not from the servo's set
+point. With VSTORE held at 3.0 V (stress_held) the design reaches
+1.579 V at typ, and an earlier sizing gave 1.582, 1.528 and 1.481 V
+(slow, typ, fast). The drop from VSTORE to f grows with VSTORE (1.20 V at
+1.5 V to 1.31 V at 3.0 V in DC runs of an earlier sizing) and the
+detector needs a further 0.15 to 0.2 V of gate drive, so the set point
+at 3.0 V is near 1.5 V. The stress_held row is open.
 
 4 Benches
 =========

@@ -54,4 +54,7 @@ xpd   e     c     vstore  vstore  sg13_hv_pmos  w=2u  l=1u   $ same as xpa
 xne   e     e     vss     vss     sg13_hv_nmos  w=2u  l=1u   $ same as xpa
 xnf   drive e     vss     vss     sg13_hv_nmos  w=4u  l=1u   $ twice xne, holds the gate down during a slow start
 
+* xcf gives the loop its zero and lifts the shunt gate on fast edges.
+xcf   vstore  drive  cap_cmim  w=4u  l=4u   $ 24 fF, larger stalls a slow start at ss -20 C
+
 .ends fanrect_shunt_sense
