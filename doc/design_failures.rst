@@ -276,10 +276,11 @@ operating point converges.
 With VSTORE held at 1.60 V and 0 dBm at the typical corner, the detector
 output fell on the first field rise and did not recover. The actuator
 gate stayed at 1.54 V and the watched voltage at 0.93 V, well under the
-set point, for the whole 300-cycle run (scratch runs). The sense node's
-swing couples through the detector device into its drain, and the
-cascode rectifies that charge out of the output node faster than the
-nanoampere pull-up restores it. The regulator is then fully on whenever
+set point, for the whole 300-cycle run (scratch runs of an earlier
+sizing of the same circuit). The sense node's swing is thought to couple
+through the detector device into its drain, where the cascode rectifies
+that charge out of the output node faster than the nanoampere pull-up
+restores it. The regulator is then fully on whenever
 it has once tripped, which holds the device voltage down but is not the
 proportional control that the design calls for. This is open.
 
@@ -346,6 +347,19 @@ point. With VSTORE held at 3.0 V (stress_held) the design reaches
 1.5 V to 1.31 V at 3.0 V in DC runs of an earlier sizing) and the
 detector needs a further 0.15 to 0.2 V of gate drive, so the set point
 at 3.0 V is near 1.5 V. The stress_held row is open.
+
+3.15 Limiter current and harvest loss at the fast corner
+--------------------------------------------------------
+
+The regulator's bias, reference and servo draw about 18 nA at 1.6 V at
+the typical corner and 26 nA at the fast corner (regulator alone, DC).
+With the shunt sense the limiter draws 27.6 nA at 1.60 V at typical,
+within clamp_leak, but 57.5 nA at fast, above the 50 nA limit. At the
+fast corner the harvest figures also drop by more than 2 % against the
+first cut (load 17.061 to 16.635 uA, sensitivity 7.984 to 7.669 uA),
+while the typical and slow figures stay within 1.3 %. The cause at
+fast was not isolated between the regulator's load on RF and the sense
+node and an early engagement. Both are open.
 
 4 Benches
 =========
