@@ -1,14 +1,14 @@
 *----------------------------------------------------------------------
 * match.spice  50 ohm source and external L-match
 *----------------------------------------------------------------------
-* C_S and L_P were chosen once at the typical corner, -10 dBm and VSTORE
-* held at 1.30 V, on the rectifier alone with the top level's RF feed load.
-* The L-match was first solved for the rectifier's large-signal input
-* admittance with the inductor loss included (218 uS, 135 fF), then a grid
-* of transient runs through this network picked the pair with the most
-* current (14.9 uA). The values are frozen for every corner and power level.
-* Note that the network Q is near 13. Another 45 fF at the RF pin detunes
-* the match and costs about a quarter of the current (14.9 to 11.3 uA).
+* C_S and L_P were chosen once, on the extracted core with the storage-
+* node limiter in place, at the typical corner, -10 dBm and VSTORE held
+* at 1.30 V. A grid of harvest runs (C_S 0.36 to 0.41 pF, L_P 48 to
+* 53 nH, the inductor's loss scaled for Q = 30) found a narrow ridge, and
+* a finer grid across it peaked at 0.39 pF and 51 nH with 13.68 uA. The
+* values are frozen for every corner and power level. Note that the
+* network Q is near 13, so 10 fF more at RF moves the optimum by about
+* 1 nH.
 
 .subckt fanrect_match rf vss pin=-10 freq=915e6 delay=0
 
@@ -38,7 +38,7 @@ xnet     source  rf    vss  fanrect_network
 
 .subckt fanrect_network source rf vss
 rsource  source  feed  50
-cseries  feed    rf    0.40p
-lshunt   rf      loss  55.3n
-rloss    loss    vss   10.60     $ Q = 30 at 915 MHz, not scaled with freq
+cseries  feed    rf    0.39p
+lshunt   rf      loss  51n
+rloss    loss    vss   9.773     $ Q = 30 at 915 MHz, not scaled with freq
 .ends fanrect_network

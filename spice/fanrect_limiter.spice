@@ -1,11 +1,12 @@
 *----------------------------------------------------------------------
-* fanrect_limiter.spice  storage-node shunt and RF regulator
+* fanrect_limiter.spice  storage-node shunt limiter
 *----------------------------------------------------------------------
+* rf and sense are the RF regulator's ports. The regulator is not
+* connected yet, so both are left open here.
 
 .subckt fanrect_limiter rf sense vstore vss
 
 xsense  vstore gate vss             fanrect_shunt_sense
 xshunt  vstore gate vss             fanrect_shunt
-xreg    rf sense vstore vss         fanrect_regulator
 
 .ends fanrect_limiter
