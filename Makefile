@@ -34,8 +34,12 @@ signoff:
 	    signoff run $$config || exit $$?; \
 	done
 
+# The stage bench has no row, so signoff run leaves it out. One typical
+# run of it gives the check its stage netlist.
 wells:
-	$(PYTHON) -m fanrect.wells build/signoff/fanrect
+	$(PYTHON) -m fanrect.wells build/signoff/fanrect --bench harvest
+	signoff sim signoff/fanrect.toml stage --corner typ --samples 0 -j 1 --out build/signoff/stage
+	$(PYTHON) -m fanrect.wells build/signoff/stage --bench stage
 
 #----------------------------------------------------------------------
 # layout

@@ -423,6 +423,22 @@ while the typical and slow figures stay within 1.3 %. The cause at
 fast was not isolated between the regulator's load on RF and the sense
 node and an early engagement. Both are open.
 
+3.16 Regulator taken out of the macro
+------------------------------------
+
+With the regulator of note 3.14 in the macro, the whole-macro benches on
+the extracted core (signoff sim of every bench at the three corners,
+without mismatch) showed three failures. The -10 dBm cold start stopped
+at VSTORE = 0.93 V at every corner, because the servo strings had not
+set the set point and the detector engaged at its own threshold. With no
+RF and the chain's inner nodes at their leakage levels, the detector
+engaged as well, and iq rose from 361 nA to 2809 nA. The wake at slow
+also failed. No sizing of the servo within the 40 nA budget charges its
+strings within a start-up. The regulator (spice/fanrect_regulator.spice
+of commit 74c011a) was therefore taken out of fanrect_limiter, and the
+stress and stress_held rows are open with the storage-node limiter
+alone (1.483 to 1.542 V and 1.798 to 1.901 V, extracted core).
+
 4 Benches
 =========
 
@@ -571,3 +587,15 @@ place of 9261 um2. The load and sensitivity rows are still missed with
 the frozen match, because the network Q near 13 turns the added 30 fF at
 rf and 5 to 10 fF on each middle node into a detuning. The match must be
 chosen again on the extracted core.
+
+5.3 Operating points lost on the extracted core
+-----------------------------------------------
+
+With the drawn core extracted, the slow runs of the wake and collapse
+benches and the limiter_loop runs at slow (and at typ for 10 uA) no
+longer reach a DC operating point. The wake and collapse runs then start
+from ngspice's transient operating point with the limiter's shunt on,
+and the loop bench prints no figure. The schematic runs converged. The
+rows wake, collapse and limiter_pm are listed as open at those corners.
+The option rshunt of 1e14 ohm restored the typ loop run only, and was
+not taken.

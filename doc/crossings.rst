@@ -1,0 +1,163 @@
+..
+   ----------------------------------------------------------------------
+   crossings.rst  block runs at the corner crossings
+   ----------------------------------------------------------------------
+
+==================
+fanrect crossings
+==================
+
+1 Corners
+=========
+
+Each block's shortest bench was run once, outside CI, at the crossings
+that the ranges allow. crossings/crossings.toml adds them to the
+project's corners. The table gives each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Process
+     - Temperature
+     - rhigh and cap_cmim
+   * - ss_cold_low
+     - ss
+     - -20 C
+     - bcs (low)
+   * - ff_hot_high
+     - ff
+     - 85 C
+     - wcs (high)
+   * - sf
+     - sf
+     - 25 C
+     - typical
+   * - fs
+     - fs
+     - 25 C
+     - typical
+
+2 Detector and switch
+=====================
+
+The detector figures come from
+``signoff sim crossings/crossings.toml pgood collapse idle --corner
+ss_cold_low,ff_hot_high,sf,fs --samples 0 -j 1`` on the schematic, with
+the whole macro's schematic core in collapse and idle, before the core
+was drawn. At ff_hot_high the lowest VSTORE was also run
+(``--at vdd=0.8``) and gave iq 117 nA and pd_leak 12.5 nA. Every run
+showed no extra PGOOD edge and an open switch after the fall, and every
+row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Rising (V)
+     - Falling (V)
+     - Hysteresis (mV)
+     - Collapse (V)
+     - iq (nA)
+     - pd_leak (nA)
+   * - ss_cold_low
+     - 1.417
+     - 1.063
+     - 354
+     - 0.919
+     - 378
+     - 9.7
+   * - ff_hot_high
+     - 1.371
+     - 1.004
+     - 367
+     - 1.028
+     - 401
+     - 34.7
+   * - sf
+     - 1.422
+     - 1.065
+     - 357
+     - 0.999
+     - 348
+     - 19.0
+   * - fs
+     - 1.351
+     - 1.003
+     - 348
+     - 0.973
+     - 377
+     - 17.9
+
+The pd_leak row forces 85 C, so pd_leak was not taken cold.
+
+3 Rectifier stage
+=================
+
+The stage figures come from
+``signoff sim crossings/crossings.toml stage --corner
+typ,ss_cold_low,ff_hot_high,sf,fs --samples 0 -j 2`` on the drawn and
+extracted stage with its well junctions beside it, with the L-match that
+was frozen before the core was drawn (0.40 pF, 55.3 nH). Its currents
+are therefore low against the load row, and the run stands for the
+stage's relative behaviour. The swept-level runs at slow fell back to a
+transient operating point and are not given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Peak drop (mV)
+     - Forward (uA)
+     - Reverse (nA)
+     - Ratio (decades)
+     - G_in (uS)
+     - C_in (fF)
+   * - typ
+     - 530.6
+     - 9.85
+     - 0.150
+     - 4.82
+     - 50.0
+     - 68.5
+   * - ss_cold_low
+     - 585.0
+     - 7.89
+     - 0.0036
+     - 6.35
+     - 37.7
+     - 67.1
+   * - ff_hot_high
+     - 460.6
+     - 12.48
+     - 12.03
+     - 3.02
+     - 69.0
+     - 70.3
+   * - sf
+     - 509.8
+     - 10.66
+     - 0.342
+     - 4.49
+     - 55.4
+     - 68.8
+   * - fs
+     - 550.5
+     - 9.08
+     - 0.066
+     - 5.14
+     - 45.1
+     - 68.2
+
+The load current at the band edges was taken on the extracted core with
+the frozen match, by ``signoff sim signoff/fanrect.toml harvest --corner
+slow,typ --at pin=-10 --at vdd=1.3 --at closed=1 --at
+freq=902e6,928e6``: 11.35 and 11.26 uA at slow, 13.34 and 13.04 uA at
+typ (902 and 928 MHz), against 10.8 uA.
+
+4 Not run
+=========
+
+The limiter's benches (clamp, and stress at 902 and 928 MHz) were not
+run at the crossings, and the stage was not rerun with the L-match of
+the extracted core. Both are listed in signoff/pending.
