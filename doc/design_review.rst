@@ -142,6 +142,63 @@ otherwise.
      - 520 ohm of rppd in the shunt's source bounds the current.
      - overvolt at three corners, row overvolt: 2.09 to 2.48 mA against the own bound of 3.0 mA.
 
+1.1 Second review of the plan
+-----------------------------
+
+A second review of the revised plan (RF regulator, drawn core, collapse
+row) gave five more findings. The table numbers them R9 to R13 to keep
+them apart from the cases above. Figures come from the integration run
+and the clean-clone CI run of commit 62b748d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 27 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R9
+     - The regulator gains control only near VSTORE = 1.15 V at ss,
+       -20 C, and a class-A error stage is too slow for a restored field.
+     - critical
+     - On-demand drive and a VSTORE-rate start were designed
+       (fanrect_regulator, design failures 3.8 to 3.14).
+     - Not covered. The regulator stopped the cold start and was taken
+       out (3.16). stress open at 1.483 to 1.542 V (extracted).
+   * - R10
+     - A set point on stage 1's input diode plus overshoot and droop puts
+       the highest device at 1.30 to 1.35 V.
+     - major
+     - Watch stage 3's output diode through the sense port of the core.
+     - The sense port is in the drawn core. Set-point row not built
+       (listed).
+   * - R11
+     - The detector lags a 0.4 to 0.5 V/us fall by 0.9 us, so PGOOD falls
+       below 0.80 V.
+     - major
+     - Falling-edge boost of the comparator node (74 fF through a
+       follower), idle at rest.
+     - collapse: 0.988 V (typ) and 0.939 V (fast), 0.711 V at slow on
+       the extracted core from a transient operating point (listed).
+       Schematic 0.962 V at slow.
+   * - R12
+     - Once the stage is drawn, a schematic-only selector fault no longer
+       reaches the simulated stage.
+     - major
+     - One patch to the layout script and the stage schematic, with the
+       layout build as its build step.
+     - Not built yet (listed with the model).
+   * - R13
+     - Benches below the top level lose the well junctions, and the
+       stage reads about 8 % high.
+     - major
+     - fanrect_stage_wells and fanrect_wells beside every drawn stage or
+       core, checked by python3 -m fanrect.wells.
+     - make wells: 6 wells with one junction each in every harvest run,
+       8 in the stage run.
+
 2 Stage bench
 =============
 
