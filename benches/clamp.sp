@@ -2,10 +2,14 @@ fanrect clamp: limiter current against VSTORE
 *----------------------------------------------------------------------
 * clamp.sp  limiter alone on a swept VSTORE
 *----------------------------------------------------------------------
-* A DC sweep from 0 V is used, not single operating points, because the
-* divider runs at tens of picoamperes at the slow cold corner and a cold
-* operating point can settle on a false state there. The current is read
-* from the drop across the 10 ohm source resistance.
+* A DC sweep is used, not single operating points, because the divider
+* runs at tens of picoamperes at the slow cold corner and a cold operating
+* point can settle on a false state there. The sweep runs down from 3.1 V,
+* where the shunt is hard on and the cold start is unambiguous, and stops
+* at 1.0 V. An upward sweep from 0 V met scattered Newton failures below
+* 1 V at the slow corner, where the limiter runs at femtoamperes, and each
+* fell back to a transient operating point. The current is read from the
+* drop across the 10 ohm source resistance.
 
 * limiter and store
 xlim   0 vstore vstore 0  fanrect_limiter
@@ -17,7 +21,7 @@ rsup   src    vstore  10
 
 .control
 set num_threads=1
-dc vsup 0 3.1 2m
+dc vsup 3.1 1.0 -2m
 let ilim = (v(src) - v(vstore)) / 10
 meas dc i150 find ilim when v(vstore)=1.5
 meas dc i160 find ilim when v(vstore)=1.6

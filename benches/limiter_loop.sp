@@ -47,13 +47,36 @@ vfeed  feed  0       {vhold}
 lfeed  feed  vstore  1meg
 .csparam iset = {iclamp}
 
-* The divider carries tens of picoamperes at the slow cold corner, close
-* to the default current tolerance, and Newton can stall there. The
-* transient fallback would then leave VSTORE floating behind the
-* inductor, so the solver gets a finer tolerance, a higher iteration
-* limit and the divider taps as a starting point. A run whose current
-* misses iclamp by more than 10 % prints no figure.
-.options itl1=1000 abstol=1e-15
+* chain bias
+* Without RF the chain's inner nodes and wells sit at picoampere leakage
+* levels. On the extracted core Newton fails on them at the slow corner
+* (and at typ for 10 uA) even from a .nodeset, and the transient fallback
+* leaves VSTORE near 0 V behind the inductor. Each is tied through 1 Gohm
+* to the typical corner's settled level, with each well at its diode's
+* higher terminal. The resistors carry picoamperes at DC and load nodes
+* of about 1 pF with a pole near 160 Hz, far below the loop crossing.
+vchain1 chain1 0  {vhold/10}
+vchain2 chain2 0  {vhold/5}
+vchain3 chain3 0  {vhold/3}
+vchain4 chain4 0  {vhold/2}
+vchain5 chain5 0  {0.7*vhold}
+rm1     chain1 xrect.m1  1g
+rs1     chain2 xrect.s1  1g
+rm2     chain3 xrect.m2  1g
+rs2     chain4 xrect.s2  1g
+rsense  chain5 sense     1g
+rw1     chain1 nw1       1g
+rw2     chain2 nw2       1g
+rw3     chain3 nw3       1g
+rw4     chain4 nw4       1g
+rw5     chain5 nw5       1g
+rw6     feed   nw6       1g
+
+* divider start
+* The divider carries tens of picoamperes at the slow cold corner, so
+* Newton gets the taps as a starting point and a higher iteration limit.
+* A run whose current misses iclamp by more than 10 % prints no figure.
+.options itl1=1000
 .nodeset v(xsense.n1)={vhold/4} v(xsense.n2)={vhold/2} v(xsense.n3)={3*vhold/4}
 
 .control
