@@ -83,7 +83,14 @@ rw6     feed   nw6       1g
 set num_threads=1
 
 * clamp level for the set current, from a sweep of the held level
+* The knee is too sharp for 1 mV steps at 10 uA, so a second sweep of
+* 10 uV steps over 4 mV around the first estimate sets the level.
 dc vfeed 1.0 2.4 1m
+let ifeed = -i(vfeed)
+meas dc vcoarse find v(vstore) when ifeed=$&iset cross=1
+let vlow = vcoarse - 2m
+let vhigh = vcoarse + 2m
+dc vfeed $&vlow $&vhigh 10u
 let ifeed = -i(vfeed)
 meas dc vclamp find v(vstore) when ifeed=$&iset cross=1
 alterparam vhold = $&vclamp
@@ -102,11 +109,13 @@ if vstore_v > 1.0
     end
   end
 end
+set isvalid = $&valid
 
 * run 1, voltage injection
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 ac dec 20 10 10g
+set firstplot = $curplot
 let v1 = v(gate)
 
 * run 2, current injection
@@ -114,7 +123,7 @@ alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 20 10 10g
 let i2 = i(vprobe)
-let loop = (i2 - ac1.v1) / (ac1.v1 - i2 - 1)
+let loop = (i2 - {$firstplot}.v1) / ({$firstplot}.v1 - i2 - 1)
 let gain_db = db(loop)
 let phase_deg = 180 / pi * cph(loop)
 
@@ -148,7 +157,7 @@ let dc_gain_db = gain_db[0]
 echo "dc_gain_db = $&dc_gain_db"
 
 * no figure at all from a run without a clamp level
-if op1.valid > 0
+if $isvalid > 0
   echo "pm_deg = $&pm_deg"
 else
   echo "no clamp level, pm_deg not printed"
