@@ -10,11 +10,12 @@ fanrect overvolt: storage-node current with VSTORE held at 3.0 V
 .include spice/fanrect.spice
 .include benches/match.spice
 
-* macro, RF source off
+* macro, match with its source grounded
 * The match is kept for the RF pin's DC path through its inductor. Its
-* sine source is never used here, so pin is a placeholder.
+* network is placed without the sine source, because even a -100 dBm
+* sine held the time step near 60 ps and the run took over 2 minutes.
 xdut   rf vstore vout pd pgood 0  fanrect
-xmatch rf 0  fanrect_match pin=-100 freq={freq}
+xnet   0  rf 0  fanrect_network
 
 * held store and PD driver, VOUT open
 vhold  hold  0      pulse(0 3.0 0 1u 1u 1 2)

@@ -155,9 +155,49 @@ slow,typ --at pin=-10 --at vdd=1.3 --at closed=1 --at
 freq=902e6,928e6``: 11.35 and 11.26 uA at slow, 13.34 and 13.04 uA at
 typ (902 and 928 MHz), against 10.8 uA.
 
-4 Not run
+4 Limiter
 =========
 
-The limiter's benches (clamp, and stress at 902 and 928 MHz) were not
-run at the crossings, and the stage was not rerun with the L-match of
-the extracted core. Both are listed in signoff/pending.
+The limiter's DC figures come from ``signoff sim crossings/crossings.toml
+clamp --corner ss_cold_low,ff_hot_high,sf,fs --samples 0 -j 2`` on the
+limiter's schematic, with no mismatch. Every figure meets clamp_leak and
+clamp_level, and the current at 3.0 V stays under the overvolt limit of
+3.0 mA. The table gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Current at 1.60 V (nA)
+     - VSTORE at 0.5 mA (V)
+     - Current at 3.0 V (mA)
+   * - ss_cold_low
+     - 2.21
+     - 1.677
+     - 2.41
+   * - ff_hot_high
+     - 31.2
+     - 1.865
+     - 2.15
+   * - sf
+     - 9.20
+     - 1.752
+     - 2.23
+   * - fs
+     - 11.8
+     - 1.788
+     - 2.35
+
+The stress run at the band edges came from ``signoff sim
+signoff/fanrect.toml stress --corner typ --at freq=902e6,928e6
+--samples 0 -j 2`` on the extracted core with the storage-node limiter
+alone. It gave 1.542 V at 902 MHz and 1.540 V at 928 MHz, with VSTORE
+peaking at 2.100 and 2.098 V, against 1.542 V at 915 MHz in the last CI
+run. The row's limit of 1.32 V is missed at both edges, as at
+915 MHz.
+
+5 Not run
+=========
+
+The stage was not rerun at the crossings with the L-match of the
+extracted core.

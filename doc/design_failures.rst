@@ -439,6 +439,51 @@ of commit 74c011a) was therefore taken out of fanrect_limiter, and the
 stress and stress_held rows are open with the storage-node limiter
 alone (1.483 to 1.542 V and 1.798 to 1.901 V, extracted core).
 
+3.17 Clamp spread in mismatch
+-----------------------------
+
+The first 30-sample runs of the clamp rows (``signoff sim
+signoff/fanrect.toml clamp --corner typ,slow,fast --samples 30 -j 2``,
+limiter schematic) gave a mismatch sigma of 51 mV on the clamp level at
+each corner. At slow five samples drew 16 to 578 uA at 1.60 V against
+50 nA, and one sank 0.5 mA at 1.588 V against 1.60 V. The table gives
+the sigma from each device group alone (mismatch switched off in every
+other device, 12 seeds at slow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sigma of the clamp (mV)
+   * - hv-lv pair (xmh, xml)
+     - 33
+   * - NMOS mirror (xne, xnf)
+     - 26
+   * - PMOS mirrors (xpa and xpb, xpc and xpd)
+     - 17 each
+   * - Divider diodes
+     - 7
+   * - Tail, cascode, boost and shunt
+     - 1 or less
+
+The mirrors run in weak inversion, where a current error moves the
+balance directly. A trial copy with a 2 um long pair (3 and 2 um wide)
+and every mirror device at 4/2 um (xnf 8/2 um) clamped 0.5 mA at 1.746,
+1.786 and 1.803 V (slow, typ, fast) against 1.679, 1.777 and 1.863 V,
+because the longer pair also tracks better over the corners. Its
+30-sample runs gave 1.700 to 1.850 V and at most 32.7 nA at 1.60 V, its
+phase margin at fast and 10 uA was 52.2 deg, and overvolt, iq and
+pd_leak stayed met. The larger gates slowed the trip on the 0 dBm
+charge, however. The stress run (extracted core) gave 1.608, 1.592 and
+1.552 V (slow, typ, fast) against 1.483, 1.542 and 1.535 V, with VSTORE
+peaking at 2.16 V at slow against 1.82 V. In scratch runs of the stress
+deck at slow, doubling the tap capacitors and the balancing capacitor
+brought the figure to 1.567 V. The long pair alone with the first
+mirrors (sigma 35 mV in 12 seeds) gave 1.581 V, 1.544 V with the doubled
+capacitors and 1.605 V with a boost capacitor four times larger. None
+was taken, since each makes the stress row, already missed, worse. The
+clamp rows stay open in mismatch.
+
 4 Benches
 =========
 
@@ -530,6 +575,50 @@ time constants, because 4000 cycles leave about a tenth of the preset
 error. At slow the presets of 1.25 and 1.35 V now end at 1.4188 and
 1.4206 V, 1.8 mV apart, with end slopes of 1.0 and 0.4 mV over the last
 500 cycles. Each run took 7.3 minutes with two runs in parallel.
+
+4.8 Operating points on the extracted core
+------------------------------------------
+
+The runs of note 5.3 were traced to the chain. Without RF the chain's
+inner nodes and its six wells sit at levels set by picoampere leakage,
+and at slow Newton failed on them even from a .nodeset of those levels.
+In the collapse run the transient fallback also left the detector's
+boost node at 0.49 V where the operating point puts it near 0.25 V, so
+the boost engaged late and PGOOD fell at 0.711 V. The wake, collapse
+and release benches now hold the chain's nodes and wells with .ic
+through the operating point, at the typical corner's settled levels,
+and reach a real operating point at every corner. Collapse at slow is
+now 0.956 V and the slow wake 215 cycles (extracted core).
+
+In the loop bench the fallback left VSTORE near 0 V behind the feed
+inductor. The chain's nodes and wells are now tied to the same levels
+through 1 Gohm, which converges at every corner and current and gives
+107.2 deg at slow and 82.1 deg at typ for 10 uA (extracted core).
+
+The clamp bench's upward sweep from 0 V met Newton failures at scattered
+points below 1 V at slow, where the limiter runs at femtoamperes, and
+after each transient fallback the sweep continued on a slightly
+different solution (0.5 mA at 1.681 V where a fallback-free sweep gives
+1.679 V). The sweep now runs down from 3.1 V to 1.0 V with no fallback.
+
+4.9 Clamp level missed at 10 uA
+-------------------------------
+
+With the trial trip stage of note 3.17 the loop's gain at DC rose from
+65 to 73 dB, and the 1 mV steps of the clamp-level sweep set 7.9 to
+8.5 uA for 10 uA, outside the bench's 10 % check, so no figure was
+printed. A second sweep in 10 uV steps over 4 mV around the first
+estimate now sets the current within 1 % with either trip stage.
+
+4.10 Overvolt run held at 60 ps steps
+-------------------------------------
+
+The overvolt run took about 105 s in CI and 134 s here for 4 us. Its
+match carried the sine source at -100 dBm as a placeholder, and ngspice
+kept the time step near 60 ps to follow that sine (65878 time points).
+The match network is now placed with its source grounded, as in the
+collapse bench, and the run takes 639 time points and about 2.5 s with
+the same figure (2.289 mA at typ, extracted core).
 
 5 Layout
 ========
