@@ -162,7 +162,7 @@ The limiter's DC figures come from ``signoff sim crossings/crossings.toml
 clamp --corner ss_cold_low,ff_hot_high,sf,fs --samples 0 -j 2`` on the
 limiter's schematic, with no mismatch. Every figure meets clamp_leak and
 clamp_level, and the current at 3.0 V stays under the overvolt limit of
-3.0 mA. The table gives them.
+3.0 mA. The table gives the figures.
 
 .. list-table::
    :header-rows: 1

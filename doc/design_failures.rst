@@ -600,6 +600,9 @@ points below 1 V at slow, where the limiter runs at femtoamperes, and
 after each transient fallback the sweep continued on a slightly
 different solution (0.5 mA at 1.681 V where a fallback-free sweep gives
 1.679 V). The sweep now runs down from 3.1 V to 1.0 V with no fallback.
+The figures of this note come from ``signoff sim signoff/fanrect.toml``
+of each bench at typ, slow and fast without mismatch, and none of those
+runs falls back to a transient operating point.
 
 4.9 Clamp level missed at 10 uA
 -------------------------------
@@ -613,7 +616,8 @@ estimate now sets the current within 1 % with either trip stage.
 4.10 Overvolt run held at 60 ps steps
 -------------------------------------
 
-The overvolt run took about 105 s in CI and 134 s here for 4 us. Its
+The overvolt run took about 105 s in CI and 134 s in a scratch run at
+typ for 4 us. Its
 match carried the sine source at -100 dBm as a placeholder, and ngspice
 kept the time step near 60 ps to follow that sine (65878 time points).
 The match network is now placed with its source grounded, as in the
