@@ -477,12 +477,13 @@ pd_leak stayed met. The larger gates slowed the trip on the 0 dBm
 charge, however. The stress run (extracted core) gave 1.608, 1.592 and
 1.552 V (slow, typ, fast) against 1.483, 1.542 and 1.535 V, with VSTORE
 peaking at 2.16 V at slow against 1.82 V. In scratch runs of the stress
-deck at slow, doubling the tap capacitors and the balancing capacitor
-brought the figure to 1.567 V. The long pair alone with the first
-mirrors (sigma 35 mV in 12 seeds) gave 1.581 V, 1.544 V with the doubled
-capacitors and 1.605 V with a boost capacitor four times larger. None
-was taken, since each makes the stress row, already missed, worse. The
-clamp rows stay open in mismatch.
+deck at slow, the tap capacitors and the balancing capacitor at two and
+four times their size brought the figure to 1.567 and 1.543 V. The long
+pair alone with the first mirrors (sigma 35 mV in 12 seeds, clamp at
+1.744 V at slow) gave 1.581 V, and 1.544 and 1.523 V with the larger
+capacitors, while a boost capacitor four times larger raised it to
+1.605 V. None was taken, since each makes the stress row, already
+missed, worse. The clamp rows stay open in mismatch.
 
 4 Benches
 =========
