@@ -692,4 +692,5 @@ from ngspice's transient operating point with the limiter's shunt on,
 and the loop bench prints no figure. The schematic runs converged. The
 rows wake, collapse and limiter_pm are listed as open at those corners.
 The option rshunt of 1e14 ohm restored the typ loop run only, and was
-not taken.
+not taken. The benches now hold the chain's nodes and wells through the
+operating point (4.8), and every corner converges.
