@@ -97,11 +97,14 @@ The pd_leak row forces 85 C, so pd_leak was not taken cold.
 The stage figures come from
 ``signoff sim crossings/crossings.toml stage --corner
 typ,ss_cold_low,ff_hot_high,sf,fs --samples 0 -j 2`` on the drawn and
-extracted stage with its well junctions beside it, with the L-match that
-was frozen before the core was drawn (0.40 pF, 55.3 nH). Its currents
-are therefore low against the load row, and the run stands for the
-stage's relative behaviour. The swept-level runs at slow fell back to a
-transient operating point and are not given.
+extracted stage with its well junctions beside it, with the L-match of
+the extracted core (0.39 pF, 51 nH). The run was made on the tree of
+the merge of the benches' operating points. At ss_cold_low the
+operating-level run and one swept-level run fell back to ngspice's
+transient operating point. The stage outputs are held by sources there,
+so only the middle nodes and the wells start from it, and the figures
+are averaged over cycles 200 to 300. The table gives the figures at
+-10 dBm with the chain held at 0.433, 0.867 and 1.30 V.
 
 .. list-table::
    :header-rows: 1
@@ -114,40 +117,40 @@ transient operating point and are not given.
      - G_in (uS)
      - C_in (fF)
    * - typ
-     - 530.6
-     - 9.85
+     - 558.1
+     - 14.30
      - 0.150
-     - 4.82
-     - 50.0
-     - 68.5
+     - 4.98
+     - 68.9
+     - 69.2
    * - ss_cold_low
-     - 585.0
-     - 7.89
+     - 613.5
+     - 12.31
      - 0.0036
-     - 6.35
-     - 37.7
-     - 67.1
+     - 6.54
+     - 55.6
+     - 67.8
    * - ff_hot_high
-     - 460.6
-     - 12.48
+     - 485.7
+     - 16.80
      - 12.03
-     - 3.02
-     - 69.0
-     - 70.3
+     - 3.15
+     - 88.4
+     - 71.0
    * - sf
-     - 509.8
-     - 10.66
+     - 535.5
+     - 15.03
      - 0.342
-     - 4.49
-     - 55.4
-     - 68.8
+     - 4.64
+     - 74.4
+     - 69.5
    * - fs
-     - 550.5
-     - 9.08
+     - 579.6
+     - 13.60
      - 0.066
-     - 5.14
-     - 45.1
-     - 68.2
+     - 5.31
+     - 63.9
+     - 68.9
 
 The load current at the band edges was taken on the extracted core with
 the frozen match, by ``signoff sim signoff/fanrect.toml harvest --corner
@@ -195,9 +198,3 @@ alone. It gave 1.542 V at 902 MHz and 1.540 V at 928 MHz, with VSTORE
 peaking at 2.100 and 2.098 V, against 1.542 V at 915 MHz in the last CI
 run. The row's limit of 1.32 V is missed at both edges, as at
 915 MHz.
-
-5 Not run
-=========
-
-The stage was not rerun at the crossings with the L-match of the
-extracted core.
