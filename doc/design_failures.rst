@@ -599,3 +599,50 @@ and the loop bench prints no figure. The schematic runs converged. The
 rows wake, collapse and limiter_pm are listed as open at those corners.
 The option rshunt of 1e14 ohm restored the typ loop run only, and was
 not taken.
+
+6 Model
+=======
+
+The notes below come from runs of the model bench,
+``signoff sim signoff/fanrect.toml model --samples 0 -j 1``, on the
+extracted stage and core with their well junctions, and from decks of the
+same run folder run by hand.
+
+6.1 Stage fit stalled at full amplitude
+---------------------------------------
+
+The first stage fit deck drove the RF pin with a full-amplitude sine from
+t = 0. At 1.1 V and 1.3 V with the output held at 0 and 0.05 V, ngspice
+stopped with "Timestep too small" on the middle node within the first
+cycle, which is the well undershoot that the stress bench also meets.
+The drive now rises linearly over the first 10 cycles, and the window of
+cycles 50 to 80 is unchanged.
+
+6.2 Model 10 % below the core
+-----------------------------
+
+The first model fitted the law of a lone stage with held ports and fed
+the match with three times that stage's input admittance. At typ it gave
+12.64 uA against the core's 14.11 uA (10.4 %). The law itself was not the
+cause. With the RF pin driven by a bare sine at the core's own amplitude
+(0.797 V), three lone stages with held outputs gave 19.40 uA, the core
+with its two inner outputs held gave 19.51 uA, the free core gave
+15.55 uA, and the core behind the match gave 14.11 uA. Each inner stage
+output rippled by 66 mV peak to peak in phase with RF, from the RF
+current that both neighbouring stages couple into its 1.01 pF hold
+capacitor, and the third harmonic of the chain's current flattened the
+peaks of the RF node behind the match. The stage fit deck now measures
+the current into its held ports, the port capacitances and the third
+harmonic of the drive current, and the model adds both losses to the law.
+Its ripple estimate at typ was 28 mV in phase, against 30.5 mV from the
+port currents of a lone stage at the core's amplitude.
+
+6.3 Port fits led by the highest currents
+-----------------------------------------
+
+The port currents were first fitted by plain least squares over the whole
+grid, so the points near 0.5 mA set the coefficients. The model then gave
+11.7 uA at typ (-17 %). The port fits now weight each point by the
+inverse of its magnitude, and the law's fit takes its log error above
+1 uA and its absolute error below. That gave 13.88 uA at typ against
+14.11 uA.
