@@ -44,24 +44,27 @@ MISMATCH_LEVELS = "0.3 0.45 0.6"
 # the macro around the rectifier
 #----------------------------------------------------------------------
 # Thresholds and idle current at 1.5 V come from the pgood and idle benches
-# at each corner without mismatch, the clamp levels from the clamp bench.
-# The store and hold capacitors are the typical cap_cmim values of
+# at each corner without mismatch. The limiter's current at 1.60 V, its
+# level at 0.5 mA and its current at 3.0 V come from the clamp bench, and
+# the model joins them by an exponential and a straight line. The store,
+# hold and pump capacitors are the typical cap_cmim values of
 # fanrect_store and fanrect_stage.
 
 STORE_F = 20.2e-12
 HOLD_F = 1.01e-12
+PUMP_F = 1.54e-12
 LOAD_OHM = 120e3
 SWITCH_OHM = 0.5e3
 IQ_VOLTS = 1.5
+LEAK_VOLTS = 1.60
 CLAMP_A = 0.5e-3
-CLAMP_SLOPE_V = 0.0272      # e-fold, from 31.2 nA at 1.60 V and 0.5 mA at 1.863 V (fast)
-CLAMP_OHM = 520.0
+TOP_VOLTS = 3.0
 
 MACRO = {
-    #         rise_v  fall_v  iq_a     clamp_v
-    "typ":  (1.388,  1.035,  361e-9,  1.780),
-    "slow": (1.401,  1.064,  245e-9,  1.681),
-    "fast": (1.363,  0.985,  610e-9,  1.863),
+    #         rise_v  fall_v  iq_a     leak_a     clamp_v  top_a
+    "typ":  (1.388,  1.035,  361e-9,  10.0e-9,   1.777,   2.290e-3),
+    "slow": (1.401,  1.064,  245e-9,  2.20e-9,   1.681,   2.093e-3),
+    "fast": (1.363,  0.985,  610e-9,  31.2e-9,   1.863,   2.478e-3),
 }
 
 
@@ -270,18 +273,20 @@ def operating_point(pin_dbm, vstore, params, match, stages=STAGES):
 
 def macro_current(vstore, corner):
     """Own current of the limiter, detector and switch driver."""
-    _, _, iq, clamp_v = MACRO[corner]
+    _, _, iq, leak, clamp_v, top = MACRO[corner]
     if vstore <= clamp_v:
-        clamp = CLAMP_A * math.exp((vstore - clamp_v) / CLAMP_SLOPE_V)
+        clamp = CLAMP_A * (leak / CLAMP_A) ** ((clamp_v - vstore) / (clamp_v - LEAK_VOLTS))
     else:
-        clamp = CLAMP_A + (vstore - clamp_v) / CLAMP_OHM
+        clamp = CLAMP_A + (top - CLAMP_A) * (vstore - clamp_v) / (TOP_VOLTS - clamp_v)
     return iq * vstore / IQ_VOLTS + clamp
 
 
 def storage_capacitance(external_f, stages=STAGES):
-    """Store, external capacitor and the hold caps, the inner ones by their share of the energy."""
-    inner = sum((stage / stages) ** 2 for stage in range(1, stages))
-    return STORE_F + external_f + HOLD_F * (1 + inner)
+    """Store and external capacitor, with the chain's hold and pump capacitors by their share of
+    the energy, since stage j holds j / N of VSTORE and its middle node (2 j - 1) / 2 N."""
+    holds = sum((stage / stages) ** 2 for stage in range(1, stages + 1))
+    pumps = sum(((2 * stage - 1) / (2 * stages)) ** 2 for stage in range(1, stages + 1))
+    return STORE_F + external_f + HOLD_F * holds + PUMP_F * pumps
 
 
 #----------------------------------------------------------------------
@@ -375,7 +380,7 @@ def wake_record(pin_dbm, external_f, corner, fit=None, points=41):
     if not math.isfinite(external_f) or external_f < 0:
         raise ModelError(f"external storage capacitor {external_f:g} F must be zero or more")
     params = corner_params(corner, fit)
-    rise_v, fall_v, _, _ = MACRO[corner]
+    rise_v, fall_v = MACRO[corner][:2]
     capacitance = storage_capacitance(external_f)
     period = 1 / params["freq"]
     volts, currents = store_table(pin_dbm, corner, fit)
@@ -751,9 +756,10 @@ def fit_file(folders, output=FIT_FILE, command=None):
         corners[corner]["threshold_samples"] = len(shifts)
 
     data = {"generated": "written by " + (command or "python -m fanrect.model fit") +
-                         " from the model bench's single-stage runs; do not edit by hand",
-            "corners": corners}
-    Path(output).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+                         " from the model bench runs of signoff sim signoff/fanrect.toml model --corner "
+                         "typ,slow,fast --samples 30 in that folder; do not edit by hand",
+            "corners": {name: dict(sorted(values.items())) for name, values in sorted(corners.items())}}
+    Path(output).write_text(json.dumps(data, indent=1) + "\n")
     return data
 
 
