@@ -642,7 +642,20 @@ port currents of a lone stage at the core's amplitude.
 
 The port currents were first fitted by plain least squares over the whole
 grid, so the points near 0.5 mA set the coefficients. The model then gave
-11.7 uA at typ (-17 %). The port fits now weight each point by the
+11.6 to 11.8 uA at typ (-16 to -18 %) for every range of stage currents
+that the law was fitted over. The port fits now weight each point by the
 inverse of its magnitude, and the law's fit takes its log error above
 1 uA and its absolute error below. That gave 13.88 uA at typ against
 14.11 uA.
+
+6.4 Wake-up record short of the startup bench
+---------------------------------------------
+
+From rest at -10 dBm the model raises PGOOD after 1982 cycles at slow,
+where the startup bench (extracted core, integration run) took 2864
+cycles. The rectifier part holds at low VSTORE: the core bench at slow
+gave 16.55 and 14.60 uA at 0.6 and 0.9 V against the model's 16.19 and
+14.39 uA, and the chain's hold and pump capacitors are counted with the
+store (23.3 pF in all). The rest of the macro enters the record only as
+its idle current scaled with VSTORE, so its draw during the start is not
+modelled. The gap is left open and stated beside the record.

@@ -137,3 +137,82 @@ make pce PIN=-10 CORNER=typ   # the harvest bench at one point, through signoff 
 `make pce` also takes `TEMP=-20`, `VDD=1.6` and `CLOSED=0`. The Python package `fanrect`
 (numpy, scipy, scikit-rf, pytest) holds the benches' waveform measurements, and `.ci/run`
 installs it before it calls `make test`.
+
+## 6 Model
+
+`fanrect.model` (numpy, scipy, scikit-rf) predicts the storage-node current, the wake-up and the
+PCE of the macro from single-stage simulations of the drawn stage. It labels every figure that it
+prints as the model's.
+
+The rectifier follows the N-stage law of New Analysis and Design of a RF Rectifier for RFID and
+Implantable Devices (section 2), in which the output falls logarithmically with the load current.
+The diode's V_T is taken as n V_T, the amplitude at the diodes as k V0 - d, and every stage loses
+r I_L:
+
+```
+I_L + I_s = I_s A(x) exp(-(U_L + N r I_L) / (2 N n V_T))
+A(x) = 2 (2.8)^(x + 1) / (5.652 (x + 1)),   x = (k V0 - d) / (n V_T),   N = 3
+```
+
+A lone stage with held ports misses two losses of the chain, and the model adds both from that
+stage's own port currents. Each inner stage output ripples in phase with RF on its hold capacitor,
+which sets d, and the chain's third-harmonic current flattens the RF peaks behind the match. The
+L-match is a scikit-rf network whose values are read from `benches/match.spice` (0.39 pF, 51 nH
+and 9.773 ohm, Q = 30 at 915 MHz). The macro's own current is its idle current at 1.5 V scaled
+with VSTORE, plus the limiter's curve through the clamp bench's three figures. The PGOOD
+thresholds are the pgood bench's without mismatch.
+
+### 6.1 Fits and agreement
+
+The model bench (command bench `model`) runs `benches/stage_fit.sp` on the extracted stage with
+its well junctions at the bench's corner. It drives the RF pin from a bare source at 0.35 to 1.3 V
+with the output held at 0.05 to 0.65 V (45 points), and adds two runs without RF for the port
+capacitances. It then fits the law, predicts the current at 1.30 V and -10 dBm, and runs
+`benches/core.sp` on the extracted core with its wells at the same point. The core alone is the
+reference, because the model describes the rectifier behind its match. The macro's own current
+(0.3 uA at typ) is added only to the model's records. The table gives the fitted parameters and
+the row model_agreement (at most 10 %) from `signoff sim signoff/fanrect.toml model --corner
+typ,slow,fast --samples 0 -j 2` at commit d42061f. The currents are model figures beside the
+extracted core's.
+
+| Corner | I_s (nA) | n | k | r (kohm) | Fit rms (%) | V0 (V) | Model (uA) | Core (uA) | Error (%) |
+|--------|----------|---|---|----------|-------------|--------|------------|-----------|-----------|
+| typ    | 12.66    | 1.854 | 0.867 | 2.004 | 8.7 | 0.807 | 13.88 | 14.11 | 1.67 |
+| slow   | 1.782    | 2.009 | 0.865 | 1.975 | 8.6 | 0.859 | 12.03 | 12.04 | 0.07 |
+| fast   | 135.5    | 1.791 | 0.871 | 1.914 | 7.8 | 0.740 | 16.24 | 16.83 | 3.50 |
+
+The law fits the 45 stage points with an rms log error of 7.8 to 8.7 %, taken relative above 1 uA
+and absolute below. The threshold spread of a stage is 0.43 to 0.44 mV (one sigma) at every
+corner, from 30 mismatch samples at each corner in which only I_s is fitted and the corner's
+other parameters are held. The chain averages the spread of its three stages.
+
+### 6.2 Use
+
+The commands below run the model, rebuild its fit file and refit one stage.
+
+```
+python3 -m fanrect.model --pin -12 --cstore 1e-6 [--corner slow]
+signoff sim signoff/fanrect.toml model --corner typ,slow,fast --samples 30 -j 2 --out build/model
+python3 -m fanrect.model fit build/model          # writes fanrect/model_fit.json
+python3 -m fanrect.model stage RUN --out FOLDER   # RUN is a model bench run folder
+```
+
+The first prints the wake-up record (VSTORE, PGOOD and VOUT from rest, 120 kohm on VOUT once PGOOD
+rises, the chain's 23.3 pF always counted beside the external store) and the PCE sweep from -20
+to 0 dBm at 1.30 V. The functions `wake_record`, `pce_sweep` and `store_current_curve` give the
+same records to the datasheet plots. The model refuses a power outside -20 to 0 dBm and any point
+whose RF amplitude or stage level lies outside the fit. Below 0.15 V on the store the wake-up
+record takes the current at 0.15 V, which is the smaller one. The `stage` command fits the stage of
+any model bench run folder (its header.spice and cells.spice) and prints I_s, n, k and the stage
+loss r, so the fit of a changed stage can be set beside the committed one.
+
+The model's figures agree with the transistor benches at the load and sensitivity points. It
+gives 13.56, 11.82 and 15.71 uA into the store at -10 dBm and 1.30 V (typ, slow, fast) against
+13.68, 11.85 and 16.03 uA from harvest in the integration run of section 3, 5.00 and 3.57 uA at -12 dBm and 1.60 V (typ, slow)
+against 5.23 and 3.71 uA, and 17.6 % PCE at typ against 17.8 %. From rest at -10 dBm it holds
+VOUT at 1.484, 1.367 and 1.618 V (main bench 1.466 V at typ and 1.345 V at slow). The wake-up is
+the weakest part. The model raises PGOOD after 1738, 1982 and 1489 cycles (typ, slow, fast), and
+the startup bench took 2864 cycles at slow in the integration run. The core bench at slow gave 16.55 and 14.60 uA at
+0.6 and 0.9 V, against the model's 16.19 and 14.39 uA, so the gap lies in the rest of the macro
+during the start, which the model carries only as its idle current. The model's start-up time
+therefore reads about 30 % short at slow.
