@@ -657,5 +657,11 @@ cycles. The rectifier part holds at low VSTORE: the core bench at slow
 gave 16.55 and 14.60 uA at 0.6 and 0.9 V against the model's 16.19 and
 14.39 uA, and the chain's hold and pump capacitors are counted with the
 store (23.3 pF in all). The rest of the macro enters the record only as
-its idle current scaled with VSTORE, so its draw during the start is not
-modelled. The gap is left open and stated beside the record.
+its idle current scaled with VSTORE. A deck run by hand at slow, with the
+limiter, detector and switch on a VSTORE ramped from 0 to 1.45 V in
+2.2 us (the model's rate at the start) and 120 kohm on VOUT, drew 5.4 uA
+between 1.12 and 1.25 V, 4.7 uA of it in the limiter, where the idle
+current is 0.2 uA. With the ramp twice as long the limiter drew 0.30 uA
+there. The limiter's shunt therefore conducts while VSTORE rises fast,
+and the model does not carry that draw. The gap is left open and stated
+beside the record.

@@ -213,6 +213,7 @@ against 5.23 and 3.71 uA, and 17.6 % PCE at typ against 17.8 %. From rest at -10
 VOUT at 1.484, 1.367 and 1.618 V (main bench 1.466 V at typ and 1.345 V at slow). The wake-up is
 the weakest part. The model raises PGOOD after 1738, 1982 and 1489 cycles (typ, slow, fast), and
 the startup bench took 2864 cycles at slow in the integration run. The core bench at slow gave 16.55 and 14.60 uA at
-0.6 and 0.9 V, against the model's 16.19 and 14.39 uA, so the gap lies in the rest of the macro
-during the start, which the model carries only as its idle current. The model's start-up time
-therefore reads about 30 % short at slow.
+0.6 and 0.9 V, against the model's 16.19 and 14.39 uA. The gap lies in the rest of the macro,
+which the model carries only as its idle current. On a VSTORE ramp at the start's rate the
+limiter alone drew 4.7 uA near 1.2 V at slow (doc/design_failures.rst, 6.4), so the model's
+start-up time reads about 30 % short at slow.
