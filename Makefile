@@ -35,9 +35,11 @@ signoff:
 	done
 
 # The stage bench has no row, so signoff run leaves it out. One typical
-# run of it gives the check its stage netlist.
+# run of it gives the check its stage netlist. The model bench writes
+# its own decks, so they are named.
 wells:
 	$(PYTHON) -m fanrect.wells build/signoff/fanrect --bench harvest
+	$(PYTHON) -m fanrect.wells build/signoff/fanrect --bench model --deck stage_fit.sp --deck core.sp
 	signoff sim signoff/fanrect.toml stage --corner typ --samples 0 -j 1 --out build/signoff/stage
 	$(PYTHON) -m fanrect.wells build/signoff/stage --bench stage
 

@@ -95,8 +95,10 @@ class Netlist:
             elif keyword == ".include":
                 # Only files of the run folder are read, since the kit's
                 # model files hold no instance of the junction.
-                included = path.parent / tokens[1].strip("'\"")
-                if not Path(tokens[1].strip("'\"")).is_absolute() and included.exists():
+                named = Path(tokens[1].strip("'\""))
+                included = named if named.is_absolute() else path.parent / named
+                inside = included.resolve().is_relative_to(path.parent.resolve())
+                if inside and included.exists():
                     self.add(included, seen)
             elif keyword.startswith("x"):
                 (current[2] if current is not None else self.top).append(instance(tokens))
@@ -188,13 +190,15 @@ def judge(netlist):
     return faults, len(wells)
 
 
-def runs(folder, benches):
+def runs(folder, benches, names=("run.sp",)):
     found = {}
     for bench in benches:
-        decks = sorted((Path(folder) / "spec" / bench).glob("**/run.sp"))
-        if not decks:
-            raise NetlistError(f"no simulated netlist of bench {bench} under {Path(folder) / 'spec' / bench}")
-        found[bench] = decks
+        for name in names:
+            decks = sorted((Path(folder) / "spec" / bench).glob(f"**/{name}"))
+            if not decks:
+                raise NetlistError(f"no simulated netlist of bench {bench} ({name}) under "
+                                   f"{Path(folder) / 'spec' / bench}")
+            found.setdefault(bench, []).extend(decks)
     return found
 
 
@@ -202,16 +206,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="count the drawn core's well junctions in simulated netlists")
     parser.add_argument("folder")
     parser.add_argument("--bench", action="append", help="bench to check (default: harvest and stage)")
+    parser.add_argument("--deck", action="append",
+                        help="deck file name in each run folder (default: run.sp)")
     options = parser.parse_args(argv)
 
     failed = 0
     try:
-        for bench, decks in runs(options.folder, options.bench or BENCHES).items():
+        for bench, decks in runs(options.folder, options.bench or BENCHES,
+                                 options.deck or ("run.sp",)).items():
             for deck in decks:
                 netlist = Netlist()
                 netlist.add(deck)
                 faults, wells = judge(netlist)
-                name = deck.parent.relative_to(Path(options.folder) / "spec")
+                name = deck.relative_to(Path(options.folder) / "spec")
+                if deck.name == "run.sp":
+                    name = name.parent
                 if wells == 0:
                     faults.append("no drawn cell with wells in this netlist")
                 for fault in faults:

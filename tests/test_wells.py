@@ -160,3 +160,18 @@ def test_malformed_lines_fail(tmp_path, text, capsys):
     folder = build(tmp_path)
     (folder / "spec" / "stage" / "typ" / "run.sp").write_text(text)
     assert wells.main([str(folder)]) == 2
+
+
+def test_model_decks_with_absolute_includes(tmp_path, capsys):
+    run = tmp_path / "spec" / "model" / "typ"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(CELLS + WELLS)
+    deck = STAGE.replace(".include cells.spice", f'.include "{run / "cells.spice"}"')
+    (run / "stage_fit.sp").write_text(deck)
+    (run / "core.sp").write_text(deck.replace("xtwells nwt1 nwt2", "xtwells nwt1 nwt1"))
+
+    assert wells.main([str(tmp_path), "--bench", "model", "--deck", "stage_fit.sp",
+                       "--deck", "core.sp"]) == 1
+    out = capsys.readouterr().out
+    assert "model/typ/stage_fit.sp: 2 wells, each with one junction" in out
+    assert "model/typ/core.sp: well" in out
