@@ -14,9 +14,13 @@ VDD     ?= 1.30
 CLOSED  ?= 1
 TEMP    ?=
 
+JOBS          ?= 2
+STAGE_SAMPLES ?= 30
+RECORD        := $(PYTHON) -m fanrect.record
+
 TEMP_AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: test unit gds layout signoff wells picture pce stage
+.PHONY: test unit gds layout signoff wells picture pce stage wake pd mc
 
 #----------------------------------------------------------------------
 # tests
@@ -65,3 +69,25 @@ pce:
 
 stage:
 	signoff sim signoff/fanrect.toml stage --corner typ,slow,fast --samples 0 -j 3
+
+#----------------------------------------------------------------------
+# records
+#----------------------------------------------------------------------
+# Each target writes doc/records/TARGET.rst with its commands, tree,
+# date and full output. A command that fails is recorded and the target
+# goes on. The runs' own files go to build/records/.
+
+wake: gds
+	$(RECORD) wake --out doc/records/wake.rst --target "make wake" \
+	    --run "signoff sim signoff/fanrect.toml wake --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/records/wake" \
+	    --run "$(PYTHON) -m fanrect.model --pin $(PIN) --cstore 0" \
+	    --run "$(PYTHON) -m fanrect.model --pin $(PIN) --cstore 1e-6"
+
+pd: gds
+	$(RECORD) pd --out doc/records/pd.rst --target "make pd" \
+	    --run "signoff sim signoff/fanrect.toml idle --corner typ,slow,fast --samples 0 -j $(JOBS) --at vdd=1.5 --at powerdown=1 --at temp=-20,85 --out build/records/pd"
+
+mc: gds
+	$(RECORD) mc --out doc/records/mc.rst --target "make mc" \
+	    --run "signoff sim signoff/fanrect.toml harvest --corner slow --samples 100 -j $(JOBS) --at pin=-14 --at vdd=1.60 --at closed=0 --at temp=-20 --out build/records/mc_sens" \
+	    --run "signoff sim signoff/fanrect.toml stage --corner typ,slow,fast --samples $(STAGE_SAMPLES) -j $(JOBS) --out build/records/stage"
