@@ -137,3 +137,21 @@ make pce PIN=-10 CORNER=typ   # the harvest bench at one point, through signoff 
 `make pce` also takes `TEMP=-20`, `VDD=1.6` and `CLOSED=0`. The Python package `fanrect`
 (numpy, scipy, scikit-rf, pytest) holds the benches' waveform measurements, and `.ci/run`
 installs it before it calls `make test`.
+
+## 6 Records
+
+Three make targets run a fixed set of simulations and write a generated record under
+`doc/records/`, one file for each target. A record holds the exact commands, the commit of
+the tree that was run (marked when the tree had uncommitted changes), the date, and the full
+output and exit status of every command, failures included. A failing command does not stop
+the target, but one that cannot be started fails it. The records are not part of CI.
+
+The targets are listed below.
+
+| Target | Record | Runs |
+|--------|--------|------|
+| `make wake` | doc/records/wake.rst | the wake bench at typ, slow and fast, then the model's wake-up figures at `PIN` for the 20 pF store alone and with 1 uF outside |
+| `make pd` | doc/records/pd.rst | the idle bench with PD asserted at 1.5 V, at typ, slow and fast and at -20 C and 85 C |
+| `make mc` | doc/records/mc.rst | the mc_sens point (slow, -20 C, -14 dBm, 1.60 V, switch open) with 100 mismatch samples, then the stage bench with `STAGE_SAMPLES` mismatch samples (30 by default) at typ, slow and fast |
+
+`JOBS` (default 2) sets how many simulations run at once.
