@@ -599,3 +599,102 @@ and the loop bench prints no figure. The schematic runs converged. The
 rows wake, collapse and limiter_pm are listed as open at those corners.
 The option rshunt of 1e14 ohm restored the typ loop run only, and was
 not taken.
+
+7 Records and faults
+====================
+
+The figures in this section come from ``signoff sim signoff/fanrect.toml``
+runs on copies of the project with tests/faults/selector.patch (or a
+variant of it for another selector) applied and ``make gds`` run, so the
+stage is the extracted drawn core. Every run has ``--samples 0 -j 1``.
+
+7.1 Selector fault missed by the load row
+-----------------------------------------
+
+The selector fault was meant to fail the load row. Each of the four
+selectors of fanrect_stage was tried with its gate tied to its own side,
+in the layout script and the stage schematic alike. The table gives the
+load point (harvest, -10 dBm, 1.30 V, switch closed) for each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - typ (uA)
+     - slow (uA)
+     - fast (uA)
+   * - none
+     - 13.68
+     - 11.85
+     - 16.03
+   * - xa1 gate at in
+     -
+     - 11.32
+     - 15.52
+   * - xb1 gate at mid
+     -
+     - 12.78
+     -
+   * - xa2 gate at mid
+     - 12.72
+     - 10.84
+     - 15.12
+   * - xb2 gate at out
+     -
+     - 11.69
+     -
+
+The strongest slip, xa2, costs 8.5 % at slow, while the row has 9.7 %
+of margin there, so no single selector slip fails the load row. A slip
+on a cathode-side selector (xb1, xb2) leaves the well low while the
+diode blocks, and xb1 even raises the current. The fault keeps the xa2
+slip and is held to the main row instead. With the slip the main bench
+gives 1.2775 V at slow (``main --corner slow --at pin=-10``) against
+1.30 V, where the clean core gives 1.345 V. The typ figure of the clean
+core is from the integration run.
+
+The model's fit of the faulted stage belongs beside the simulated
+figures in the table below. It is not filled in, because fanrect.model
+was not in the tree that made these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Clean stage
+     - xa2 slip
+   * - harvest load current, slow (uA)
+     - 11.85
+     - 10.84
+   * - main output voltage, slow (V)
+     - 1.345
+     - 1.2775
+   * - per-stage loss fitted by fanrect.model
+     - not fitted
+     - not fitted
+
+7.2 Fault strap failed DRC
+--------------------------
+
+The first form of the slipped gate strap ended flush with the gate
+contact, and DRC of the patched core failed M1.c1 (Metal1 endcap over
+Cont) at the three stages. The strap now ends 0.05 um past the contact,
+and DRC and LVS of fanrect_rectifier pass on the patched copy
+(``signoff run signoff/rectifier.toml --only drc,lvs``). The xa2 load
+figures of 7.1 were repeated with the final strap and agree within
+0.01 uA (10.839, 12.722 and 15.116 uA at slow, typ and fast).
+
+7.3 Limiter trips at 1.60 V under mismatch
+------------------------------------------
+
+The mc record (``make mc``, 100 samples of the harvest bench at slow,
+-20 C, -14 dBm, 1.60 V, switch open, extracted core) found 21 samples
+that draw 0.17 to 0.61 mA from the held store and two more that draw
+9.4 uA and 0.05 uA. The other 77 deliver 0.210 to 0.261 uA, and the
+nominal run 0.235 uA, so no sample reaches 1.0 uA. The large currents
+are the limiter's shunt, because the bench has no load on VOUT. Its
+mismatch turns it on at 1.60 V in about a fifth of the samples at this
+corner, and where it draws more than 0.5 mA the clamp_level figure of
+that sample would lie below 1.60 V. The limiter is not changed here.
+Its 30-sample runs are still to be built, and they must show
+clamp_level and the sensitivity point with mismatch.
