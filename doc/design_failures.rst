@@ -682,7 +682,8 @@ Cont) at the three stages. The strap now ends 0.05 um past the contact,
 and DRC and LVS of fanrect_rectifier pass on the patched copy
 (``signoff run signoff/rectifier.toml --only drc,lvs``). The xa2 load
 figures of 7.1 were repeated with the final strap and agree within
-0.01 uA (10.839, 12.722 and 15.116 uA at slow, typ and fast).
+0.01 uA (10.839, 12.722 and 15.116 uA at slow, typ and fast), and the
+main bench gave 1.2775 V at slow again.
 
 7.3 Limiter trips at 1.60 V under mismatch
 ------------------------------------------
