@@ -217,3 +217,21 @@ the startup bench took 2864 cycles at slow in the integration run. The core benc
 which the model carries only as its idle current. On a VSTORE ramp at the start's rate the
 limiter alone drew 4.7 uA near 1.2 V at slow (doc/design_failures.rst, 6.4), so the model's
 start-up time reads about 30 % short at slow.
+
+## 7 Records
+
+Three make targets run a fixed set of simulations and write a generated record under
+`doc/records/`, one file for each target. A record holds the exact commands, the commit of
+the tree that was run (marked when the tree had uncommitted changes), the date, and the full
+output and exit status of every command, failures included. A failing command does not stop
+the target, but one that cannot be started fails it. The records are not part of CI.
+
+The targets are listed below.
+
+| Target | Record | Runs |
+|--------|--------|------|
+| `make wake` | doc/records/wake.rst | the wake bench at typ, slow and fast, then the model's wake-up figures at `PIN` for the 20 pF store alone and with 1 uF outside |
+| `make pd` | doc/records/pd.rst | the idle bench with PD asserted at 1.5 V, at typ, slow and fast and at -20 C and 85 C |
+| `make mc` | doc/records/mc.rst | the mc_sens point (slow, -20 C, -14 dBm, 1.60 V, switch open) with 100 mismatch samples, then the stage bench with `STAGE_SAMPLES` mismatch samples (30 by default) at typ, slow and fast |
+
+`JOBS` (default 2) sets how many simulations run at once.
