@@ -20,7 +20,7 @@ RECORD        := $(PYTHON) -m fanrect.record
 
 TEMP_AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: test unit gds layout signoff wells picture pce stage wake pd mc
+.PHONY: test unit gds layout signoff wells picture pce stage wake pd mc tolerance plots
 
 #----------------------------------------------------------------------
 # tests
@@ -93,3 +93,26 @@ mc: gds
 	$(RECORD) mc --out doc/records/mc.rst --target "make mc" \
 	    --run "signoff sim signoff/fanrect.toml harvest --corner slow --samples 100 -j $(JOBS) --at pin=-14 --at vdd=1.60 --at closed=0 --at temp=-20 --out build/records/mc_sens" \
 	    --run "signoff sim signoff/fanrect.toml stage --corner typ,slow,fast --samples $(STAGE_SAMPLES) -j $(JOBS) --out build/records/stage"
+
+tolerance:
+	$(RECORD) tolerance --out doc/records/tolerance.rst --target "make tolerance" \
+	    --run "$(PYTHON) -m fanrect.tolerance 0.95 --out build/tolerance" \
+	    --run "$(PYTHON) -m fanrect.tolerance 1.05 --out build/tolerance"
+
+#----------------------------------------------------------------------
+# datasheet plots
+#----------------------------------------------------------------------
+# The sweeps run on the extracted core, and fanrect.plots draws the
+# model's lines beside their points. signoff sim exits 1 when a row of
+# the bench misses at a sweep point, so its status is not taken.
+
+PLOTS := build/plots
+
+plots: gds
+	-signoff sim signoff/fanrect.toml harvest --corner typ,slow,fast --samples 0 -j $(JOBS) \
+	    --at pin=-20,-16,-12,-8,-4,0 --at vdd=1.3 --at closed=1 --out $(PLOTS)/pce
+	-signoff sim signoff/fanrect.toml harvest --corner typ,slow,fast --samples 0 -j $(JOBS) \
+	    --at pin=-10 --at vdd=0.6,0.9,1.2,1.5,1.8 --at closed=0 --out $(PLOTS)/iout
+	-signoff sim signoff/fanrect.toml stress --corner typ,slow,fast --samples 0 -j $(JOBS) \
+	    --at pin=-12,-8,-4,0 --out $(PLOTS)/stress
+	$(PYTHON) -m fanrect.plots $(PLOTS) doc

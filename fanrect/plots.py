@@ -27,6 +27,9 @@ COLOURS = {"typ": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
 STRESS_LIMIT_V = 1.32
 WAKE_PIN_DBM = -10.0
 IOUT_PIN_DBM = -10.0
+PCE_POWERS = (-20, -16, -12, -8, -4, 0)
+IOUT_VOLTS = (0.6, 0.9, 1.2, 1.5, 1.8)
+STRESS_POWERS = (-12, -8, -4, 0)
 IOUT_RANGE_UA = (-5.0, 25.0)
 
 
@@ -77,6 +80,15 @@ def points(folder, row, parameter):
     return found
 
 
+def require(found, expected, what):
+    """Every corner must hold exactly the swept values, so a failed run is never left out."""
+    for corner in CORNERS:
+        swept = sorted(x for x, _ in found.get(corner, []))
+        if swept != sorted(float(x) for x in expected):
+            raise RunError(f"{what} at {corner}: swept {swept}, expected {sorted(expected)}")
+    return found
+
+
 #----------------------------------------------------------------------
 # figures
 #----------------------------------------------------------------------
@@ -104,7 +116,7 @@ def draw_points(axes, found, unit_scale=1.0, label="{corner}, extracted core"):
 
 
 def pce_plot(runs, output):
-    found = points(Path(runs) / "pce", "pce", "pin")
+    found = require(points(Path(runs) / "pce", "pce", "pin"), PCE_POWERS, "pce")
     figure, axes = new_figure()
     powers = np.arange(-20.0, 0.5, 0.5)
     for corner in CORNERS:
@@ -120,7 +132,7 @@ def pce_plot(runs, output):
 
 
 def current_plot(runs, output):
-    found = points(Path(runs) / "iout", "load", "vdd")
+    found = require(points(Path(runs) / "iout", "load", "vdd"), IOUT_VOLTS, "store current")
     figure, axes = new_figure()
     volts = np.linspace(0.6, 1.9, 131)
     for corner in CORNERS:
@@ -156,7 +168,7 @@ def wake_plot(output):
 
 
 def stress_plot(runs, output):
-    found = points(Path(runs) / "stress", "stress", "pin")
+    found = require(points(Path(runs) / "stress", "stress", "pin"), STRESS_POWERS, "stress")
     figure, axes = new_figure()
     draw_points(axes, found)
     for corner in CORNERS:

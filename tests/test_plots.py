@@ -44,3 +44,9 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_parameter_fails(tmp_path):
     with pytest.raises(plots.RunError, match="has no freq"):
         plots.points(write(tmp_path, VALUES), "pce", "freq")
+
+
+def test_missing_sweep_point_fails(tmp_path):
+    found = plots.points(write(tmp_path, VALUES), "pce", "pin")
+    with pytest.raises(plots.RunError, match="pce at typ"):
+        plots.require(found, (-16, -12, -8), "pce")
