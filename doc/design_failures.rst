@@ -814,25 +814,53 @@ gives 1.2775 V at slow (``main --corner slow --at pin=-10``) against
 1.30 V, where the clean core gives 1.345 V. The typ figure of the clean
 core is from the integration run.
 
-The model's fit of the faulted stage belongs beside the simulated
-figures in the table below. It is not filled in, because fanrect.model
-was not in the tree that made these runs.
+The model bench was run on a patched copy of the merged tree
+(``signoff sim signoff/fanrect.toml model --corner typ,slow --samples 0
+-j 2``), beside the clean figures of the model's fit file. The table
+gives the fitted figures. The per-stage loss r barely moves, while the
+saturation current falls by 63 % (typ) and 78 % (slow) and the law fits
+the faulted stage far worse, because the body effect of a well held a
+threshold above the anode is not in the law. The faulted core's own
+current falls as well, so model_agreement stays met (0.83 % at typ,
+4.12 % at slow) and does not catch the slip.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Clean stage
-     - xa2 slip
-   * - harvest load current, slow (uA)
-     - 11.85
-     - 10.84
-   * - main output voltage, slow (V)
-     - 1.345
-     - 1.2775
-   * - per-stage loss fitted by fanrect.model
-     - not fitted
-     - not fitted
+     - Clean stage, typ
+     - xa2 slip, typ
+     - Clean stage, slow
+     - xa2 slip, slow
+   * - I_s (nA)
+     - 12.66
+     - 4.69
+     - 1.782
+     - 0.387
+   * - n
+     - 1.854
+     - 1.555
+     - 2.009
+     - 1.654
+   * - per-stage loss r (kohm)
+     - 2.004
+     - 1.955
+     - 1.975
+     - 1.976
+   * - fit rms (%)
+     - 8.7
+     - 33.0
+     - 8.6
+     - 42.9
+   * - extracted core current (uA)
+     - 14.11
+     - 13.25
+     - 12.04
+     - 11.12
+
+With signoff run --only faults on the merged tree, the patched copy gave
+1.393, 1.2775 and 1.535 V at typ, slow and fast on the main bench, and
+the fault is caught by the main row at slow.
 
 7.2 Fault strap failed DRC
 --------------------------
