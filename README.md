@@ -220,7 +220,7 @@ start-up time reads about 30 % short at slow.
 
 ## 7 Records
 
-Three make targets run a fixed set of simulations and write a generated record under
+Four make targets run a fixed set of simulations and write a generated record under
 `doc/records/`, one file for each target. A record holds the exact commands, the commit of
 the tree that was run (marked when the tree had uncommitted changes), the date, and the full
 output and exit status of every command, failures included. A failing command does not stop
@@ -233,5 +233,11 @@ The targets are listed below.
 | `make wake` | doc/records/wake.rst | the wake bench at typ, slow and fast, then the model's wake-up figures at `PIN` for the 20 pF store alone and with 1 uF outside |
 | `make pd` | doc/records/pd.rst | the idle bench with PD asserted at 1.5 V, at typ, slow and fast and at -20 C and 85 C |
 | `make mc` | doc/records/mc.rst | the mc_sens point (slow, -20 C, -14 dBm, 1.60 V, switch open) with 100 mismatch samples, then the stage bench with `STAGE_SAMPLES` mismatch samples (30 by default) at typ, slow and fast |
+| `make tolerance` | doc/records/tolerance.rst | the load point at slow with the match's series capacitor 5 % low and 5 % high, each in a copy of the tracked files |
 
-`JOBS` (default 2) sets how many simulations run at once.
+`JOBS` (default 2) sets how many simulations run at once. The committed mc record was made with
+`STAGE_SAMPLES=10`, because one stage sample takes about two minutes on one thread.
+
+`make plots` runs the harvest and stress sweeps on the extracted core at three corners and draws
+the datasheet's curves (`doc/pce.png`, `doc/store_current.png`, `doc/wake.png` and
+`doc/device_voltage.png`) with `fanrect.plots`, which draws the model's lines beside the points.
