@@ -424,7 +424,7 @@ fast was not isolated between the regulator's load on RF and the sense
 node and an early engagement. Both are open.
 
 3.16 Regulator taken out of the macro
-------------------------------------
+-------------------------------------
 
 With the regulator of note 3.14 in the macro, the whole-macro benches on
 the extracted core (signoff sim of every bench at the three corners,
@@ -516,7 +516,7 @@ VSTORE and the middle nodes halfway between, and the 300-cycle run gives
 4.29 uA.
 
 4.3 Stress run stalled at the fast corner
-----------------------------------------
+-----------------------------------------
 
 The stress run at ff, 85 C stopped at 0.55 ns with "timestep too small"
 on the first stage's middle node. On the first negative half-cycle of a

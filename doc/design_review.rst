@@ -74,7 +74,7 @@ otherwise.
      - major
      - Switch of 388 ohm at 1.30 V, slow. The main bench presets VSTORE to
        1.305 V, runs 4000 cycles and prints the slope over the last 500.
-     - main at three corners: 1.552 V (typ), 1.450 V (slow), 1.685 V (fast) against 1.30 V.. At slow, presets of 1.25 and 1.35 V ended at 1.4512 and 1.4490 V, 2.2 mV apart against the 2 mV aim, with VOUT still falling about 10 mV over the last 500 cycles (runs made before the chain preset, listed as a miss).
+     - main at three corners: 1.552 V (typ), 1.450 V (slow), 1.685 V (fast) against 1.30 V.. The run is now 7000 cycles with the detector state held, and the presets of 1.25 and 1.35 V end 1.8 mV apart at slow (design failures 4.7). The CI run of commit 6fb5077 gives 1.466 V (typ), 1.345 V (slow) and 1.614 V (fast) on the extracted core.
    * - 6
      - sens at 1.60 V: PGOOD rises inside the window and charging PGOOD
        and VOUT costs 0.7 to 1.5 uA.
@@ -147,8 +147,8 @@ otherwise.
 
 A second review of the revised plan (RF regulator, drawn core, collapse
 row) gave five more findings. The table numbers them R9 to R13 to keep
-them apart from the cases above. Figures come from the integration run
-and the clean-clone CI run of commit 62b748d.
+them apart from the cases above. Figures come from the clean-clone CI
+runs of commits 62b748d and 6fb5077, as each line names.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +166,8 @@ and the clean-clone CI run of commit 62b748d.
      - On-demand drive and a VSTORE-rate start were designed
        (fanrect_regulator, design failures 3.8 to 3.14).
      - Not covered. The regulator stopped the cold start and was taken
-       out (3.16). stress open at 1.483 to 1.542 V (extracted).
+       out (3.16). stress open at 1.483 to 1.542 V (extracted, CI run of
+       commit 6fb5077).
    * - R10
      - A set point on stage 1's input diode plus overshoot and droop puts
        the highest device at 1.30 to 1.35 V.
@@ -180,24 +181,31 @@ and the clean-clone CI run of commit 62b748d.
      - major
      - Falling-edge boost of the comparator node (74 fF through a
        follower), idle at rest.
-     - collapse: 0.988 V (typ) and 0.939 V (fast), 0.711 V at slow on
-       the extracted core from a transient operating point (listed).
-       Schematic 0.962 V at slow.
+     - collapse on the extracted core in the CI run of commit 6fb5077:
+       0.988 V (typ), 0.956 V (slow) and 0.936 V (fast), switch open and
+       no extra edge at every corner. The benches now hold the chain
+       through the operating point (design failures 4.8).
    * - R12
      - Once the stage is drawn, a schematic-only selector fault no longer
        reaches the simulated stage.
      - major
      - One patch to the layout script and the stage schematic, with the
        layout build as its build step.
-     - Not built yet (listed with the model).
+     - tests/faults/selector.patch ties xa2's gate to its anode in both
+       files. The load row has more margin (9.7 % at slow) than the slip
+       costs (8.5 %), so the fault is held to main: caught at 1.2775 V
+       (slow) in the CI run of commit 6fb5077, DRC and LVS of the patched
+       core clean. The model's fitted I_s falls by 63 % (typ), while its
+       per-stage loss moves by 2 % (design failures 7.1).
    * - R13
      - Benches below the top level lose the well junctions, and the
        stage reads about 8 % high.
      - major
      - fanrect_stage_wells and fanrect_wells beside every drawn stage or
        core, checked by python3 -m fanrect.wells.
-     - make wells: 6 wells with one junction each in every harvest run,
-       8 in the stage run.
+     - make wells in the CI run of commit 6fb5077: 6 wells with one
+       junction each in every harvest run, 2 in each model stage fit, 6
+       in each model core run, 8 in the stage run.
 
 2 Stage bench
 =============

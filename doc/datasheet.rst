@@ -1,0 +1,492 @@
+..
+   ----------------------------------------------------------------------
+   datasheet.rst  fanrect harvester macro datasheet
+   ----------------------------------------------------------------------
+
+==========================================
+fanrect RF energy harvester, IHP SG13G2
+==========================================
+
+1 Description
+=============
+
+fanrect is a hard macro that turns a 915 MHz reader field into a stored
+supply for a sensor-tag power-management chip. A 50 ohm source drives the
+RF pin through an external L-match. A three-stage Dickson rectifier of six
+body-switched sg13_lv PMOS diodes charges a 20 pF on-chip storage node
+(VSTORE). A shunt limiter keeps VSTORE, and with it the thin-oxide
+rectifier, in range at high input power. A power-good detector asserts
+PGOOD once VSTORE is high enough, and an sg13_hv PMOS load switch then
+connects VSTORE to VOUT. PD opens the switch and disconnects the
+detector's divider.
+
+Each diode is a diode-connected pass PMOS in its own n-well. Two
+cross-connected selector PMOS switch that well to the higher of the
+diode's two terminals, so the pass device works without body effect and
+its drain-well junction never conducts. The rectifier core is drawn from
+the kit's device cells and every figure of the core is taken after
+extraction.
+
+2 Pins
+======
+
+The macro's pins are listed below. Logic levels of PD and PGOOD are
+referred to VSTORE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Description
+   * - RF
+     - input
+     - Rectifier input behind the external L-match. The match's shunt
+       inductor is its DC path to VSS.
+   * - VSTORE
+     - inout
+     - Storage node, 0.8 to 3.0 V, with 20 pF on chip. An external
+       storage capacitor may be added.
+   * - VOUT
+     - output
+     - Switched load output.
+   * - PD
+     - input
+     - Power-down, active high. A bleed returns a released pin low, so
+       an unpowered controller leaves the macro running.
+   * - PGOOD
+     - output
+     - High from the rising threshold down to the falling threshold,
+       and forced low by PD.
+   * - VSS
+     - ground
+     - Substrate and return.
+
+3 Blocks
+========
+
+Every block is one hand-written ngspice subcircuit in ``spice/``. The
+table gives each block and its content.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block
+     - Content
+   * - fanrect_stage
+     - Two body-switched diodes (pass PMOS 32/0.3 um in 8 fingers), a
+       1.54 pF pump and a 1.01 pF hold cap_cmim. Drawn.
+   * - fanrect_rectifier
+     - Three stages in one orientation, with stage 3's middle node and
+       the six wells as ports. Drawn, 99.6 x 76.6 um.
+   * - fanrect_wells
+     - The well-to-substrate junctions of the six drawn wells, beside the
+       core.
+   * - fanrect_store
+     - 20.2 pF of cap_cmim.
+   * - fanrect_limiter
+     - Matched four-diode sense with a threshold-difference trip stage,
+       driving a 24/0.5 um sg13_hv shunt with 520 ohm source
+       degeneration.
+   * - fanrect_pgood
+     - PD header, 5 Mohm rhigh and rppd divider, current comparator with
+       hysteresis and a falling-edge boost, NOR output, PD keeper and
+       bleed.
+   * - fanrect_switch
+     - sg13_hv PD inverter and NAND driving a 40/0.45 um sg13_hv PMOS
+       pass switch.
+
+4 Operating conditions
+======================
+
+The macro works over the conditions below. Every row of section 5 is
+taken at 915 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Maximum
+     - Unit
+   * - Available input power from the 50 ohm source
+     - -12
+     - 0
+     - dBm
+   * - Frequency
+     - 902
+     - 928
+     - MHz
+   * - Temperature
+     - -20
+     - 85
+     - C
+   * - VSTORE
+     - 0.8
+     - 3.0
+     - V
+   * - Load on VOUT (rows main and startup)
+     - 120
+     -
+     - kohm
+
+The corners of section 5 are the kit's process corners with the
+resistor and capacitor corners that make each one worst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Temperature
+     - rhigh, cap_cmim
+   * - typ
+     - tt
+     - 25 C
+     - typical
+   * - slow
+     - ss
+     - -20 C
+     - wcs
+   * - fast
+     - ff
+     - 85 C
+     - bcs
+
+5 Electrical characteristics
+============================
+
+The table gives every row of the specification and of the project's
+own configuration, with its limit and the worst figure over the typ,
+slow and fast corners. Every figure comes from the clean-clone CI run of
+commit 6fb5077 (``make test``, which runs ``signoff run`` on both
+configurations), with 30 fixed-seed mismatch samples a corner where a
+row asks for them. "Extracted" marks the drawn core after extraction,
+with the other blocks from their schematics. "Schematic" marks a block
+bench of the detector or the limiter alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 16 26 10
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner and source
+     - Status
+   * - load (1.30 V, -10 dBm, switch closed)
+     - at least 10.8 uA
+     - 11.85 uA
+     - slow, extracted
+     - met
+   * - sens (1.60 V, -12 dBm, switch open)
+     - at least 1.0 uA
+     - 3.71 uA
+     - slow, extracted
+     - met
+   * - pgood_rise
+     - 1.15 to 1.60 V
+     - 1.315 to 1.470 V
+     - 90 samples, schematic
+     - met
+   * - pgood_fall
+     - 0.80 to 1.20 V
+     - 0.931 to 1.134 V
+     - 90 samples, schematic
+     - met
+   * - pgood_hyst
+     - at least 150 mV
+     - 305 mV
+     - slow, schematic
+     - met
+   * - wake (from 1.65 V, -10 dBm)
+     - at most 500 cycles
+     - 242 cycles
+     - fast, extracted
+     - met
+   * - stress (0 dBm, unloaded)
+     - at most 1.32 V
+     - 1.542 V
+     - typ, extracted
+     - missed
+   * - pd_leak (1.5 V, 85 C)
+     - at most 200 nA
+     - 34.7 nA
+     - fast, extracted
+     - met
+   * - iq (1.5 V, no RF)
+     - at most 1000 nA
+     - 361 nA
+     - typ, extracted
+     - met
+   * - main_typ (120 kohm on VOUT)
+     - at least 1.30 V
+     - 1.466 V
+     - typ, extracted
+     - met
+   * - main
+     - at least 1.30 V
+     - 1.345 V
+     - slow, extracted
+     - met
+   * - startup
+     - at most 4000 cycles
+     - 2864 cycles
+     - slow, extracted
+     - met
+   * - limiter_pm
+     - at least 45 deg
+     - 53.5 deg
+     - fast, 10 uA, extracted
+     - met
+   * - model_agreement
+     - at most 10 %
+     - 3.50 %
+     - fast, model against extracted
+     - met
+   * - pce (stretch)
+     - at least 30 %
+     - 17.8 %
+     - typ, extracted
+     - missed
+   * - mc_sens (stretch)
+     - at least 0.95
+     - 0 of 100
+     - slow, -20 C, extracted
+     - missed
+   * - pgood_edges
+     - 0
+     - 0
+     - 90 samples, schematic
+     - met
+   * - startup_edges
+     - 0
+     - 0
+     - every corner, extracted
+     - met
+   * - pd_release
+     - at most 5 us
+     - 1.28 us
+     - slow, extracted
+     - met
+   * - collapse
+     - 0.80 to 1.20 V
+     - 0.936 to 0.988 V
+     - fast and typ, extracted
+     - met
+   * - collapse_open, collapse_edges
+     - switch open, 0 edges
+     - open, 0
+     - every corner, extracted
+     - met
+   * - clamp_leak (1.60 V)
+     - at most 50 nA
+     - 578 uA
+     - slow, 1 of 90 samples, schematic
+     - missed
+   * - clamp_level (0.5 mA)
+     - 1.60 to 1.95 V
+     - 1.588 and 1.9505 V
+     - slow and fast, 2 of 90 samples, schematic
+     - missed
+   * - overvolt (3.0 V, no RF)
+     - at most 3.0 mA
+     - 2.48 mA
+     - fast, extracted
+     - met
+   * - stress_held (3.0 V held, 0 dBm)
+     - at most 1.32 V
+     - 1.901 V
+     - slow, extracted
+     - missed
+   * - core_load (core alone)
+     - at least 10.8 uA
+     - 12.04 uA
+     - slow, extracted
+     - met
+
+The typical corner gives 13.68 uA at the load point, 17.8 % of the
+available power, and 5.23 uA at the sensitivity point. Without mismatch
+the limiter clamps at 1.679 V (slow), 1.777 V (typ) and 1.863 V (fast)
+at 0.5 mA and draws 31.2 nA or less at 1.60 V. The core passes the kit's
+DRC with zero errors and LVS in the same run, and the three planted
+faults (PGOOD tap, selector gate, well contact) are caught.
+
+6 Typical curves
+================
+
+The curves below come from ``make plots``, which runs the harvest and
+stress benches on the extracted core at three corners and draws the
+model's lines beside them (fanrect/plots.py). The committed plots were
+drawn from the same sweeps run by ``signoff sim`` at commit 10361b9,
+before the make target existed. The harvest, stress and rectifier
+netlists have not changed since.
+
+.. figure:: pce.png
+   :width: 70 %
+
+   PCE from the available power against input power, VSTORE held at
+   1.30 V and the switch closed. Lines are the model's, points the
+   extracted core's.
+
+.. figure:: store_current.png
+   :width: 70 %
+
+   Current into the held store against VSTORE at -10 dBm, switch open.
+   Above the clamp level the limiter drains the store (points at 1.8 V
+   at typ and slow lie at about -0.85 mA, off the scale).
+
+.. figure:: wake.png
+   :width: 90 %
+
+   Wake-up records of the model at typ and -10 dBm, from rest, with
+   120 kohm on VOUT once PGOOD rises. The model raises PGOOD about 30 %
+   early at slow (section 8).
+
+.. figure:: device_voltage.png
+   :width: 70 %
+
+   Largest voltage between two terminals of a rectifier device during an
+   800-cycle start from an empty store, VOUT open, with the
+   storage-node limiter alone. At -12 and -8 dBm the store has not
+   reached its final level within the run.
+
+7 Matching network
+==================
+
+The external L-match is a series capacitor C_S from the source to RF
+and a shunt inductor L_P from RF to VSS. The values were chosen once on
+the extracted core with the limiter in place, at typ, -10 dBm and
+VSTORE held at 1.30 V, and are frozen for every corner and power level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value
+     - Note
+   * - C_S
+     - 0.39 pF
+     - 5 % tolerance, see below
+   * - L_P
+     - 51 nH
+     - Q = 30 at 915 MHz (9.773 ohm in series)
+
+The network Q is near 13, so the load current depends on C_S. The table
+gives the load current at slow (1.30 V, -10 dBm, switch closed) with C_S
+5 % off either way, from ``make tolerance`` (doc/records/tolerance.rst,
+extracted core). The row load asks for at least 10.8 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - C_S
+     - Load current at slow (uA)
+   * - 0.3705 pF (-5 %)
+     - 11.32
+   * - 0.39 pF
+     - 11.85
+   * - 0.4095 pF (+5 %)
+     - 10.95
+
+A board parasitic at RF acts like a larger C_S. About 10 fF at RF moves
+the best L_P by 1 nH.
+
+8 Behaviour at high input power
+===============================
+
+Above about -5 dBm the voltage across the rectifier's devices is set by
+the RF peak and the forward drop of the pass devices, which reaches 0.85
+to 0.93 V at the 0 dBm peak current. The limiter bounds VSTORE at its
+clamp level (1.68 to 1.86 V at 0.5 mA over the corners), but a
+storage-node clamp cannot bound the device voltage during the climb at
+0 dBm. The stress row (at most 1.32 V) is therefore missed: 1.483 V at
+slow, 1.542 V at typ and 1.535 V at fast, and 1.80 to 1.90 V with VSTORE
+held at 3.0 V by an external store (stress_held). An RF regulator that
+detunes the match from stage 3's output diode met the row on the
+schematic, but its set-point servo was too slow for a cold start, and it
+is not in the macro (section 10). The integrator must keep the
+available power at or below about -5 dBm, where the largest device
+voltage stays under 1.32 V at every corner (figure above), until the
+regulator is in place.
+
+With VSTORE held above the clamp by an external store, the limiter
+draws 2.1 to 2.5 mA at 3.0 V without RF (row overvolt, at most 3.0 mA).
+
+9 Model
+=======
+
+``python3 -m fanrect.model --pin -12 --cstore 1e-6`` prints a wake-up
+record and a PCE sweep from -20 to 0 dBm for any external storage
+capacitor. The model follows the N-stage law of New Analysis and Design
+of a RF Rectifier for RFID and Implantable Devices (section 2), with
+saturation current and per-stage loss fitted from single-stage runs of
+the extracted stage at each corner, and the L-match as a scikit-rf
+network with Q = 30. Its current at 1.30 V and -10 dBm lies within
+3.5 % of the extracted core's at every corner (row
+model_agreement, at most 10 %). The model carries the rest of the macro
+as its idle current and the limiter's DC curve. On a fast VSTORE ramp
+the limiter draws several microamperes through its feed-forward path,
+so the model's start-up from rest reads about 30 % short at slow. The
+README gives the fits.
+
+10 Layout
+=========
+
+The rectifier core is drawn by ``layout/rectifier.py`` from the kit's
+device cells. It passes the kit's DRC with zero errors, matches its
+schematic in LVS, and is extracted (parasitic capacitance) for every
+whole-macro bench. ``layout/rules.py`` also measures LU.b and the
+wide-metal spacing rules on it. The kit's extraction leaves out the
+well-to-substrate junctions, so the six wells are ports of the core and
+their junctions are placed beside it in fanrect_wells with the drawn
+wells' area and perimeter.
+
+.. figure:: rectifier_layout.png
+   :width: 70 %
+
+   Rectifier core, 99.6 x 76.6 um, three stages in one orientation.
+
+11 Open items
+=============
+
+The items below stand in ``signoff/pending`` and every sign-off run
+prints them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Item
+     - State
+   * - stress
+     - Missed. 1.483 V (slow), 1.542 V (typ) and 1.535 V (fast) against
+       at most 1.32 V at 0 dBm (section 8). Three forms of an RF
+       regulator were recorded, and none is in the macro.
+   * - stress_held
+     - Missed. 1.80 to 1.90 V with VSTORE held at 3.0 V and 0 dBm.
+   * - clamp_leak, clamp_level
+     - Missed under mismatch. The limiter's trip spreads with a sigma of
+       about 51 mV, so some slow samples clamp below 1.60 V and draw up
+       to 0.58 mA there. A larger trip pair meets both rows but raises
+       the stress figure.
+   * - RF regulator
+     - Not in the macro, with its rows regulator_step and
+       regulator_setpoint and the 200 pF stress run.
+   * - Shunt sense form
+     - The limiter senses VSTORE with a matched four-diode divider,
+       not with a diode stack into rhigh as the specification describes.
+   * - Well undershoot
+     - A full-amplitude 0 dBm start on empty nodes pulls each stage's
+       first well about 0.18 V below the substrate.
+   * - Well junctions
+     - The kit's extraction gives no well junction, and signoff refuses
+       the kit's well diode. The junctions are placed beside the core as
+       isolbox devices and counted by ``make wells``.
+   * - pce (stretch)
+     - 17.8 % at typ against 30 %.
+   * - mc_sens (stretch)
+     - 0 of 100 samples against 95.

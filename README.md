@@ -39,7 +39,7 @@ The macro's pins are listed below. Logic levels of PD and PGOOD are referred to 
 | PGOOD  | output    | High from the rising threshold down to the falling threshold, held low while the divider carries no current, and forced low by PD. |
 | VSS    | ground    | Substrate and return. |
 
-The limiter clamps VSTORE at 1.68 V (slow), 1.78 V (typ) and 1.86 V (fast) at 0.5 mA (clamp bench, integration run of section 3, schematic). Above the clamp its current grows about
+The limiter clamps VSTORE at 1.68 V (slow), 1.78 V (typ) and 1.86 V (fast) at 0.5 mA (clamp bench without mismatch, CI run of section 3, limiter schematic). Above the clamp its current grows about
 linearly, set by 520 ohm in the shunt's source, to 2.1 to 2.5 mA at 3.0 V without RF. An
 external store charged above the clamp is therefore drained to the clamp level.
 
@@ -68,12 +68,13 @@ The RF regulator that the stress row needs is not in the macro yet (section 3).
 
 ## 3 Results
 
-The table gives each row with its limit and the worst figure over the corners. The figures come
-from one `signoff sim signoff/fanrect.toml` run of every bench at the three corners without
-mismatch samples, at commit 62b748d (the integration run), and from `signoff sim ... pgood
---samples 30` runs of the detector for the PGOOD rows. The load, sens, pce and stress figures and
-every whole-macro bench use the extracted core. The PGOOD rows, clamp, overvolt and the limiter
-loop are schematic. The clean-clone CI run of commit 62b748d repeats every row.
+The table gives each row with its limit and the worst figure over the corners. Every figure
+comes from the clean-clone CI run of commit 6fb5077 (`signoff run` on both configurations, the
+typical, slow and fast corners, with 30 fixed-seed mismatch samples a corner where a row asks for
+them). The load, sens, pce, model_agreement and core_load figures and every whole-macro bench use
+the extracted core. The PGOOD rows, the clamp rows, overvolt and the limiter loop simulate the
+detector and the limiter from their schematics. The model_agreement figure compares the model
+with the extracted core.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
@@ -82,38 +83,43 @@ loop are schematic. The clean-clone CI run of commit 62b748d repeats every row.
 | pgood_rise | 1.15 to 1.60 V | 1.315 to 1.470 V | 90 runs, schematic | met |
 | pgood_fall | 0.80 to 1.20 V | 0.931 to 1.134 V | 90 runs, schematic | met |
 | pgood_hyst | at least 150 mV | 305 mV | 90 runs, schematic | met |
-| wake | at most 500 cycles | 223 cycles, none at slow | fast, extracted | open |
+| wake | at most 500 cycles | 242 cycles | fast, extracted | met |
 | stress | at most 1.32 V | 1.542 V | typ, extracted | open |
 | pd_leak | at most 200 nA | 34.7 nA | fast, 85 C | met |
 | iq | at most 1000 nA | 361 nA | typ | met |
 | main_typ | at least 1.30 V | 1.466 V | typ, extracted | met |
 | main | at least 1.30 V | 1.345 V | slow, extracted | met |
 | startup | at most 4000 cycles | 2864 cycles | slow, extracted | met |
-| limiter_pm | at least 45 deg | 53.2 deg, none at slow | fast, 10 uA | open |
-| model_agreement | at most 10 % | none | no model yet | open |
+| limiter_pm | at least 45 deg | 53.5 deg | fast, 10 uA | met |
+| model_agreement | at most 10 % | 3.50 % | fast, model against extracted | met |
 | pce (stretch) | at least 30 % | 17.8 % | typ, extracted | missed |
-| mc_sens (stretch) | at least 0.95 | 0 of 100 | slow, -20 C, first cut | missed |
+| mc_sens (stretch) | at least 0.95 | 0 of 100 | slow, -20 C, extracted | missed |
 | pgood_edges | 0 edges | 0 | 90 runs | met |
 | startup_edges | 0 edges | 0 | every corner | met |
-| pd_release | at most 5 us | 1.41 us | slow | met |
-| collapse | 0.80 to 1.20 V | 0.711 V | slow, extracted | open |
+| pd_release | at most 5 us | 1.28 us | slow | met |
+| collapse | 0.80 to 1.20 V | 0.936 V | fast, extracted | met |
 | collapse_open, collapse_edges | switch open, 0 edges | open, 0 | every corner | met |
-| clamp_leak | at most 50 nA | 31.2 nA | fast | met |
-| clamp_level | 1.60 to 1.95 V | 1.681 to 1.863 V | slow to fast | met |
+| clamp_leak | at most 50 nA | 578 uA | slow, 1 of 90 runs, schematic | open |
+| clamp_level | 1.60 to 1.95 V | 1.588 and 1.9505 V | slow and fast, 2 of 90 runs, schematic | open |
 | overvolt | at most 3.0 mA | 2.48 mA | fast | met |
 | stress_held | at most 1.32 V | 1.901 V | slow, extracted | open |
 | core_load (rectifier.toml) | at least 10.8 uA | 12.04 uA | slow, extracted | met |
 
 The typical corner gives 13.68 uA at the load point (17.8 % from the available power) and
 5.23 uA at the sensitivity point. At the band edges the slow load current is 11.35 uA (902 MHz)
-and 11.26 uA (928 MHz). The stress row is open because the pass devices drop 0.85 to 0.93 V at the
-0 dBm peak current, so a diode sees more than 1.32 V before any storage-node clamp that the
-sensitivity row allows. An RF regulator met it on the schematic but stopped the cold start, and
-is not in the macro (doc/design_failures.rst, 3.14 to 3.16). The wake, collapse and limiter_pm
-rows lose their operating point at slow on the extracted core (5.3 there).
+and 11.26 uA (928 MHz), and with the match's series capacitor 5 % off it is 11.32 uA (low) and
+10.95 uA (high) (doc/records/tolerance.rst). The stress row is open because the pass devices drop
+0.85 to 0.93 V at the 0 dBm peak current, so a diode sees more than 1.32 V before any
+storage-node clamp that the sensitivity row allows. An RF regulator met it on the schematic but
+stopped the cold start, and is not in the macro (doc/design_failures.rst, 3.14 to 3.16). The
+clamp rows are met without mismatch (1.679 to 1.863 V, 31.2 nA or less) and missed with it,
+because the limiter's trip spreads with a sigma of about 51 mV (3.17 there). The three planted
+faults are caught: the PGOOD tap by pgood_rise, the selector slip by main (1.2775 V at slow),
+and the missing well contact by LVS of the core.
 
 Open rows and parts not yet built are listed, with their best figure and reason, in
-`signoff/pending`, which every run prints.
+`signoff/pending`, which every run prints. The datasheet, `doc/datasheet.rst`, gives the
+macro's pins, conditions, results, curves and match.
 
 ## 4 Sign-off
 
@@ -208,11 +214,11 @@ loss r, so the fit of a changed stage can be set beside the committed one.
 
 The model's figures agree with the transistor benches at the load and sensitivity points. It
 gives 13.56, 11.82 and 15.71 uA into the store at -10 dBm and 1.30 V (typ, slow, fast) against
-13.68, 11.85 and 16.03 uA from harvest in the integration run of section 3, 5.00 and 3.57 uA at -12 dBm and 1.60 V (typ, slow)
+13.68, 11.85 and 16.03 uA from harvest in the CI run of section 3, 5.00 and 3.57 uA at -12 dBm and 1.60 V (typ, slow)
 against 5.23 and 3.71 uA, and 17.6 % PCE at typ against 17.8 %. From rest at -10 dBm it holds
 VOUT at 1.484, 1.367 and 1.618 V (main bench 1.466 V at typ and 1.345 V at slow). The wake-up is
 the weakest part. The model raises PGOOD after 1738, 1982 and 1489 cycles (typ, slow, fast), and
-the startup bench took 2864 cycles at slow in the integration run. The core bench at slow gave 16.55 and 14.60 uA at
+the startup bench took 2864 cycles at slow in the CI run of section 3. The core bench at slow gave 16.55 and 14.60 uA at
 0.6 and 0.9 V, against the model's 16.19 and 14.39 uA. The gap lies in the rest of the macro,
 which the model carries only as its idle current. On a VSTORE ramp at the start's rate the
 limiter alone drew 4.7 uA near 1.2 V at slow (doc/design_failures.rst, 6.4), so the model's
