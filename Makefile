@@ -20,7 +20,7 @@ RECORD        := $(PYTHON) -m fanrect.record
 
 TEMP_AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: test unit gds layout signoff wells picture pce stage wake pd mc tolerance plots
+.PHONY: test unit gds layout signoff wells picture pce stage wake pd mc stress-store tolerance plots
 
 #----------------------------------------------------------------------
 # tests
@@ -93,6 +93,10 @@ mc: gds
 	$(RECORD) mc --out doc/records/mc.rst --target "make mc" \
 	    --run "signoff sim signoff/fanrect.toml harvest --corner slow --samples 100 -j $(JOBS) --at pin=-14 --at vdd=1.60 --at closed=0 --at temp=-20 --out build/records/mc_sens" \
 	    --run "signoff sim signoff/fanrect.toml stage --corner typ,slow,fast --samples $(STAGE_SAMPLES) -j $(JOBS) --out build/records/stage"
+
+stress-store: gds
+	$(RECORD) stress_store --out doc/records/stress_store.rst --target "make stress-store" \
+	    --run "signoff sim signoff/fanrect.toml stress_store --corner typ,slow,fast --samples 0 -j 3 --at pin=0 --out build/records/stress_store"
 
 tolerance:
 	$(RECORD) tolerance --out doc/records/tolerance.rst --target "make tolerance" \
