@@ -405,7 +405,11 @@ clamp level (1.68 to 1.86 V at 0.5 mA over the corners), but a
 storage-node clamp cannot bound the device voltage during the climb at
 0 dBm. The stress row (at most 1.32 V) is therefore missed: 1.483 V at
 slow, 1.542 V at typ and 1.535 V at fast, and 1.80 to 1.90 V with VSTORE
-held at 3.0 V by an external store (stress_held). An RF regulator that
+held at 3.0 V by an external store (stress_held). With 200 pF of
+external storage the store climbs more slowly, the limiter's overshoot
+is gone, and the figure is still 1.464 to 1.474 V over the corners
+(``make stress-store``, doc/records/stress_store.rst, 6000 cycles, in
+which the store at slow ends at 1.54 V, below its clamp). An RF regulator that
 detunes the match from stage 3's output diode met the row on the
 schematic, but its set-point servo was too slow for a cold start, and it
 is not in the macro (section 10). The integrator must keep the
@@ -475,7 +479,7 @@ prints them.
        the stress figure.
    * - RF regulator
      - Not in the macro, with its rows regulator_step and
-       regulator_setpoint and the 200 pF stress run.
+       regulator_setpoint.
    * - Shunt sense form
      - The limiter senses VSTORE with a matched four-diode divider,
        not with a diode stack into rhigh as the specification describes.

@@ -130,6 +130,10 @@ also takes the drawn core through DRC, LVS and extraction. Only a run whose
 last line is SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the
 last line is SIGNOFF OPEN.
 
+The clean-clone `.ci/run` of commit 6fb5077 took 31.7 minutes on 8 cores, above the aim of 30
+minutes. Its spec group took 18.2 minutes and its faults group 10.5 minutes, most of that in
+the three 7000-cycle main runs that catch the selector fault.
+
 ## 5 Set-up
 
 Two commands cover normal use:
@@ -226,7 +230,7 @@ start-up time reads about 30 % short at slow.
 
 ## 7 Records
 
-Four make targets run a fixed set of simulations and write a generated record under
+Five make targets run a fixed set of simulations and write a generated record under
 `doc/records/`, one file for each target. A record holds the exact commands, the commit of
 the tree that was run (marked when the tree had uncommitted changes), the date, and the full
 output and exit status of every command, failures included. A failing command does not stop
@@ -239,6 +243,7 @@ The targets are listed below.
 | `make wake` | doc/records/wake.rst | the wake bench at typ, slow and fast, then the model's wake-up figures at `PIN` for the 20 pF store alone and with 1 uF outside |
 | `make pd` | doc/records/pd.rst | the idle bench with PD asserted at 1.5 V, at typ, slow and fast and at -20 C and 85 C |
 | `make mc` | doc/records/mc.rst | the mc_sens point (slow, -20 C, -14 dBm, 1.60 V, switch open) with 100 mismatch samples, then the stage bench with `STAGE_SAMPLES` mismatch samples (30 by default) at typ, slow and fast |
+| `make stress-store` | doc/records/stress_store.rst | the stress bench at 0 dBm with 200 pF of external storage on VSTORE, 6000 cycles, at typ, slow and fast |
 | `make tolerance` | doc/records/tolerance.rst | the load point at slow with the match's series capacitor 5 % low and 5 % high, each in a copy of the tracked files |
 
 `JOBS` (default 2) sets how many simulations run at once. The committed mc record was made with
