@@ -29,15 +29,7 @@ vhold   hold   0      pwl(0 1 0.1n 0)
 .model  presetsw sw(vt=0.5 vh=0.1 ron=1 roff=1e13)
 
 * chain preset
-* Without RF the chain's nodes and wells sit at picoampere leakage
-* levels, where Newton fails at the slow corner on the extracted core even
-* from a .nodeset. They are held with .ic through the operating point and
-* released at t = 0. The levels are the typical corner's, with each well
-* at its diode's higher terminal.
-.ic     v(xdut.xrect.m1)={vpreset/10} v(xdut.xrect.s1)={vpreset/5} v(xdut.xrect.m2)={vpreset/3}
-+       v(xdut.xrect.s2)={vpreset/2}  v(xdut.sense)={0.7*vpreset}
-+       v(xdut.nw1)={vpreset/10}      v(xdut.nw2)={vpreset/5}      v(xdut.nw3)={vpreset/3}
-+       v(xdut.nw4)={vpreset/2}       v(xdut.nw5)={0.7*vpreset}    v(xdut.nw6)={vpreset}
+.include benches/chain_rest.spice
 
 * boost node start
 * The detector's boost node has no DC path but leakage while PD is
