@@ -12,12 +12,13 @@ never edited.
 """
 
 import argparse
-import csv
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from fanrect.results import RunError, points
 
 MATCH = Path("benches/match.spice")
 SERIES = re.compile(r"^(cseries\s+\S+\s+\S+\s+)([0-9.]+)p(\b.*)$", re.MULTILINE)
@@ -52,17 +53,11 @@ def run(command, folder):
 
 
 def load_current(folder):
-    path = folder / "spec" / "values.csv"
-    if not path.is_file():
-        raise ToleranceError(f"no results in {path}")
-    with open(path, newline="") as handle:
-        values = [row["value"] for row in csv.DictReader(handle) if row.get("row") == "load"]
+    found = points(folder, "load", "vdd")
+    values = [value for run in found.values() for _, value in run]
     if len(values) != 1:
-        raise ToleranceError(f"{path}: expected one load value, found {len(values)}")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise ToleranceError(f"{path}: load value {values[0]!r} is not a number") from None
+        raise ToleranceError(f"{folder}: expected one load value, found {len(values)}")
+    return values[0]
 
 
 def main(argv=None):
@@ -93,7 +88,7 @@ def main(argv=None):
              "--at", "closed=1", "--out", str(folder / "run")], folder)
         current = load_current(folder / "run")
         print(f"iout_ua = {current:g} at {args.corner}, C_S = {value:.5g} pF")
-    except (ToleranceError, OSError, subprocess.CalledProcessError) as error:
+    except (ToleranceError, RunError, OSError, subprocess.CalledProcessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
