@@ -17,6 +17,9 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, least_squares
 from scipy.special import lambertw
 
+from fanrect.measure import SOURCE_OHM, available_power
+from fanrect.post import emit
+
 ROOT = Path(__file__).resolve().parent.parent
 MATCH_FILE = ROOT / "benches" / "match.spice"
 FIT_DECK = ROOT / "benches" / "stage_fit.sp"
@@ -25,7 +28,6 @@ FIT_FILE = Path(__file__).resolve().parent / "model_fit.json"
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
-SOURCE_OHM = 50.0
 FREQ = 915e6
 STAGES = 3
 
@@ -74,10 +76,6 @@ class ModelError(Exception):
 
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
-
-
-def available_power(pin_dbm):
-    return 1e-3 * 10 ** (pin_dbm / 10)
 
 
 #----------------------------------------------------------------------
@@ -327,6 +325,7 @@ def store_current(pin_dbm, vstore, corner, fit=None, match=None, sigmas=0.0):
 
 def store_current_curve(pin_dbm, corner, voltages, fit=None):
     """Current into the held store against VSTORE at one input power."""
+    fit = load_fit() if fit is None else fit
     match = read_match()
     return [(vstore, store_current(pin_dbm, vstore, corner, fit, match)[0]) for vstore in voltages]
 
@@ -334,6 +333,7 @@ def store_current_curve(pin_dbm, corner, voltages, fit=None):
 def pce_sweep(corner, vstore=ROW_VSTORE, powers=None, fit=None):
     """End-to-end PCE from the available power, store held at vstore."""
     powers = np.arange(-20.0, 0.5, 2.0) if powers is None else powers
+    fit = load_fit() if fit is None else fit
     match = read_match()
     rows = []
     for pin in powers:
@@ -355,6 +355,7 @@ def store_table(pin_dbm, corner, fit=None, steps=80):
     """Store current against VSTORE from rest to the top of the fit, for the wake-up record.
     Below the lowest fitted stage level the current of that level is taken, which is the
     smaller one, so the record's first few nanoseconds are slow rather than fast."""
+    fit = load_fit() if fit is None else fit
     params = corner_params(corner, fit)
     match = read_match()
     bottom = params["level_range"][0] * STAGES
@@ -379,6 +380,7 @@ def wake_record(pin_dbm, external_f, corner, fit=None, points=41):
     """VSTORE, PGOOD and VOUT from rest, with 120 kohm on VOUT once PGOOD rises."""
     if not math.isfinite(external_f) or external_f < 0:
         raise ModelError(f"external storage capacitor {external_f:g} F must be zero or more")
+    fit = load_fit() if fit is None else fit
     params = corner_params(corner, fit)
     rise_v, fall_v = MACRO[corner][:2]
     capacitance = storage_capacitance(external_f)
@@ -667,8 +669,12 @@ def environment(name):
     return value
 
 
-def emit(name, value):
-    print(f"{name} = {value:.6g}")
+def emit_stage(params):
+    emit("stage_is_na", 1e9 * params["saturation_a"])
+    emit("stage_slope_n", params["slope"])
+    emit("stage_coupling", params["coupling"])
+    emit("stage_loss_kohm", 1e-3 * params["stage_loss_ohm"])
+    emit("fit_rms_pct", params["fit_rms_pct"])
 
 
 def bench():
@@ -704,13 +710,9 @@ def bench():
     result.update(model=point, core_a=core, error_pct=error)
     (folder / "stage_fit.json").write_text(json.dumps(result, indent=1) + "\n")
 
-    emit("stage_is_na", 1e9 * params["saturation_a"])
-    emit("stage_slope_n", params["slope"])
-    emit("stage_coupling", params["coupling"])
-    emit("stage_loss_kohm", 1e-3 * params["stage_loss_ohm"])
+    emit_stage(params)
     emit("stage_cin_ff", 1e15 * params["drive_cap_f"])
     emit("stage_node_ff", 1e15 * params["node_cap_f"])
-    emit("fit_rms_pct", params["fit_rms_pct"])
     emit("match_q", inductor_q(read_match(), freq))
     emit("model_vrf_v", point["amplitude_v"])
     emit("model_ripple_mv", 1e3 * point["ripple_v"])
@@ -866,11 +868,7 @@ def stage_main(argv):
     params = fit_stage(points, ports, temp_c, freq)
     (folder / "stage_fit.json").write_text(json.dumps({"run": str(run), "points": points.tolist(),
                                                        "ports": ports, "params": params}, indent=1) + "\n")
-    emit("stage_is_na", 1e9 * params["saturation_a"])
-    emit("stage_slope_n", params["slope"])
-    emit("stage_coupling", params["coupling"])
-    emit("stage_loss_kohm", 1e-3 * params["stage_loss_ohm"])
-    emit("fit_rms_pct", params["fit_rms_pct"])
+    emit_stage(params)
     return 0
 
 
