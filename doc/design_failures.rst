@@ -623,7 +623,11 @@ match carried the sine source at -100 dBm as a placeholder, and ngspice
 kept the time step near 60 ps to follow that sine (65878 time points).
 The match network is now placed with its source grounded, as in the
 collapse bench, and the run takes 639 time points and about 2.5 s with
-the same figure (2.289 mA at typ, extracted core).
+the same figure (2.289 mA at typ, extracted core). The project's CI run
+of commit db9c0ca ended SIGNOFF FAIL in spec with every listed row open,
+and the part of its output that was kept names no failing item. The
+likeliest cause is this bench passing its 2-minute budget on a slower
+machine, since it came within 10 % of the budget locally.
 
 5 Layout
 ========
