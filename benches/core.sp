@@ -12,13 +12,13 @@ fanrect core bench: drawn rectifier and its well junctions into a held store
 *----------------------------------------------------------------------
 * core, wells, drive and held store
 *----------------------------------------------------------------------
-xcore    rf     vstore sense nw1 nw2 nw3 nw4 nw5 nw6 0  fanrect_rectifier
+xcore    rf     vstore mid1  nw1 nw2 nw3 nw4 nw5 nw6 0  fanrect_rectifier
 xwells   nw1    nw2    nw3   nw4 nw5 nw6 0             fanrect_wells
 xmatch   rf     0      fanrect_match pin={pin} freq={freq}
 vhold    vstore 0      {vdd}
 
 .ic v(xcore.s1)={vdd/3} v(xcore.s2)={2*vdd/3}
-+   v(xcore.m1)={vdd/6} v(xcore.m2)={vdd/2} v(sense)={5*vdd/6}
++   v(mid1)={vdd/6} v(xcore.m2)={vdd/2} v(xcore.m3)={5*vdd/6}
 
 .csparam drive_freq={freq}
 .tran {1 / (60 * freq)} {300 / freq} 0 {1 / (60 * freq)}

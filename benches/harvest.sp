@@ -27,7 +27,7 @@ rpd      pdrive pd     10k
 * at the slow corner the pump then needs about 600 of the 300 cycles to
 * charge the hold capacitors.
 .ic v(xdut.xrect.s1)={vdd/3} v(xdut.xrect.s2)={2*vdd/3}
-+   v(xdut.xrect.m1)={vdd/6} v(xdut.xrect.m2)={vdd/2} v(xdut.sense)={5*vdd/6}
++   v(xdut.mid1)={vdd/6} v(xdut.xrect.m2)={vdd/2} v(xdut.xrect.m3)={5*vdd/6}
 
 .param vpreset = {vdd}
 .include benches/limiter_start.spice

@@ -24,7 +24,7 @@ fanrect limiter_loop: phase margin of the shunt limiter loop
 * blocks, RF source off
 * Only the match network matters here. The operating point and the ac
 * runs see its sine source as 0 V, so pin is a placeholder.
-xrect  rf vstore sense nw1 nw2 nw3 nw4 nw5 nw6 0  fanrect_rectifier
+xrect  rf vstore mid1  nw1 nw2 nw3 nw4 nw5 nw6 0  fanrect_rectifier
 xwells nw1 nw2 nw3 nw4 nw5 nw6 0                  fanrect_wells
 xstore vstore 0     fanrect_store
 xsense vstore drive 0     fanrect_shunt_sense
@@ -60,11 +60,11 @@ vchain2 chain2 0  {vhold/5}
 vchain3 chain3 0  {vhold/3}
 vchain4 chain4 0  {vhold/2}
 vchain5 chain5 0  {0.7*vhold}
-rm1     chain1 xrect.m1  1g
+rm1     chain1 mid1      1g
 rs1     chain2 xrect.s1  1g
 rm2     chain3 xrect.m2  1g
 rs2     chain4 xrect.s2  1g
-rsense  chain5 sense     1g
+rm3     chain5 xrect.m3  1g
 rw1     chain1 nw1       1g
 rw2     chain2 nw2       1g
 rw3     chain3 nw3       1g

@@ -24,7 +24,7 @@ rpd   pddrv pd    10k
 .param   vpreset = 1.305
 .ic      v(vstore)={vpreset}
 .ic      v(xdut.xrect.s1)={vpreset/3} v(xdut.xrect.s2)={2*vpreset/3}
-+        v(xdut.xrect.m1)={vpreset/6} v(xdut.xrect.m2)={vpreset/2} v(xdut.sense)={5*vpreset/6}
++        v(xdut.mid1)={vpreset/6} v(xdut.xrect.m2)={vpreset/2} v(xdut.xrect.m3)={5*vpreset/6}
 .ic      v(pgood)={vpreset} v(xdut.xpgood.trip)=0 v(vout)=1.30
 
 .include benches/limiter_start.spice

@@ -20,10 +20,10 @@ vpd    pddrv 0     0
 rpd    pddrv pd    10k
 
 .save v(xdut.xrect.s1) v(xdut.xrect.s2) v(xdut.vstore_core) v(vstore)
-+     v(xdut.xrect.m1) v(xdut.xrect.m2) v(xdut.sense)
++     v(xdut.mid1) v(xdut.xrect.m2) v(xdut.xrect.m3)
 +     v(xdut.nw1) v(xdut.nw2) v(xdut.nw3) v(xdut.nw4) v(xdut.nw5) v(xdut.nw6)
 .ic v(xdut.xrect.s1)={vdd/3} v(xdut.xrect.s2)={2*vdd/3}
-+   v(xdut.xrect.m1)={vdd/6} v(xdut.xrect.m2)={vdd/2} v(xdut.sense)={5*vdd/6}
++   v(xdut.mid1)={vdd/6} v(xdut.xrect.m2)={vdd/2} v(xdut.xrect.m3)={5*vdd/6}
 .param vpreset = {vdd}
 .include benches/limiter_start.spice
 
@@ -43,9 +43,9 @@ let out2 = v(xdut.xrect.s2)
 let out3 = v(xdut.vstore_core)
 
 * diode 1 is input -> mid on well nw1, diode 2 is mid -> output on nw2
-let mid1 = v(xdut.xrect.m1)
+let mid1 = v(xdut.mid1)
 let mid2 = v(xdut.xrect.m2)
-let mid3 = v(xdut.sense)
+let mid3 = v(xdut.xrect.m3)
 let wa1  = v(xdut.nw1)
 let wa2  = v(xdut.nw3)
 let wa3  = v(xdut.nw5)

@@ -20,7 +20,7 @@ vpd    pddrv 0     0
 rpd    pddrv pd    10k
 
 .save v(xdut.xrect.s1) v(xdut.xrect.s2) v(xdut.vstore_core) v(vstore)
-+     v(xdut.xrect.m1) v(xdut.xrect.m2) v(xdut.sense)
++     v(xdut.mid1) v(xdut.xrect.m2) v(xdut.xrect.m3)
 +     v(xdut.nw1) v(xdut.nw2) v(xdut.nw3) v(xdut.nw4) v(xdut.nw5) v(xdut.nw6)
 .tran {1/(40*freq)} {6000/freq} 0 {1/(40*freq)} uic
 .csparam tstop = {6000/freq}
@@ -36,9 +36,9 @@ let in3  = v(xdut.xrect.s2)
 let out1 = v(xdut.xrect.s1)
 let out2 = v(xdut.xrect.s2)
 let out3 = v(xdut.vstore_core)
-let mid1 = v(xdut.xrect.m1)
+let mid1 = v(xdut.mid1)
 let mid2 = v(xdut.xrect.m2)
-let mid3 = v(xdut.sense)
+let mid3 = v(xdut.xrect.m3)
 let wa1  = v(xdut.nw1)
 let wa2  = v(xdut.nw3)
 let wa3  = v(xdut.nw5)

@@ -239,7 +239,7 @@ def draw_rectifier(drawing, stage, stage_ports):
     last = 2 * STAGE_WIDTH
     ports = {"rf": stage_ports["rf"], "vss": stage_ports["vss"],
              "vstore": (METAL3, last + STAGE_WIDTH - 0.3, CHAIN_Y),
-             "sense": (METAL2, last + stage_ports["mid"][1], stage_ports["mid"][2])}
+             "mid1": (METAL2, stage_ports["mid"][1], stage_ports["mid"][2])}
     for index in range(3):
         for well in (1, 2):
             spec, x, y = stage_ports[f"nw{well}"]

@@ -7,10 +7,10 @@
 .subckt fanrect rf vstore vout pd pgood vss
 
 * blocks
-xrect   rf_core vstore_core sense nw1 nw2 nw3 nw4 nw5 nw6 vss  fanrect_rectifier
+xrect   rf_core vstore_core mid1  nw1 nw2 nw3 nw4 nw5 nw6 vss  fanrect_rectifier
 xwells  nw1 nw2 nw3 nw4 nw5 nw6 vss                         fanrect_wells
 xstore  vstore vss                                          fanrect_store
-xlimit  rf_core sense vstore vss                            fanrect_limiter
+xlimit  rf_core mid1  vstore vss                            fanrect_limiter
 xpgood  vstore pd pgood vss                                 fanrect_pgood
 xswitch vstore pgood pd vout vss                            fanrect_switch
 

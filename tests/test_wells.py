@@ -13,11 +13,11 @@ X0 mid rf cap_cmim l=32u w=32u
 X1 mid mid in nw1 sg13_lv_pmos w=4u l=0.3u
 X2 out out mid nw2 sg13_lv_pmos w=4u l=0.3u
 .ends fanrect_stage
-.subckt fanrect_rectifier rf vstore sense nw1 nw2 nw3 nw4 vss
-X0 sense sense vss nw1 sg13_lv_pmos w=4u l=0.3u
-X1 vstore vstore sense nw2 sg13_lv_pmos w=4u l=0.3u
-X2 sense sense vss nw3 sg13_lv_pmos w=4u l=0.3u
-X3 vstore vstore sense nw4 sg13_lv_pmos w=4u l=0.3u
+.subckt fanrect_rectifier rf vstore mid1 nw1 nw2 nw3 nw4 vss
+X0 mid1 mid1 vss nw1 sg13_lv_pmos w=4u l=0.3u
+X1 vstore vstore mid1 nw2 sg13_lv_pmos w=4u l=0.3u
+X2 mid1 mid1 vss nw3 sg13_lv_pmos w=4u l=0.3u
+X3 vstore vstore mid1 nw4 sg13_lv_pmos w=4u l=0.3u
 .ends fanrect_rectifier
 .subckt fanrect_stage_wells nw1 nw2 vss
 xw1 nw1 nw1 vss isolbox w=11.95u l=4.62u
@@ -36,7 +36,7 @@ HARVEST = """\
 harvest bench
 .include cells.spice
 .subckt fanrect rf vstore vss
-xrect rf vstore sense nw1 nw2 nw3 nw4 vss fanrect_rectifier
+xrect rf vstore mid1 nw1 nw2 nw3 nw4 vss fanrect_rectifier
 {wells}
 .ends fanrect
 xdut rf vstore 0 fanrect
@@ -107,14 +107,14 @@ def test_junction_to_the_wrong_ground(tmp_path, capsys):
 
 def test_schematic_stages_inside_the_core(tmp_path, capsys):
     schematic = CELLS.replace(
-        ".subckt fanrect_rectifier rf vstore sense nw1 nw2 nw3 nw4 vss\n"
-        "X0 sense sense vss nw1 sg13_lv_pmos w=4u l=0.3u\n"
-        "X1 vstore vstore sense nw2 sg13_lv_pmos w=4u l=0.3u\n"
-        "X2 sense sense vss nw3 sg13_lv_pmos w=4u l=0.3u\n"
-        "X3 vstore vstore sense nw4 sg13_lv_pmos w=4u l=0.3u\n",
-        ".subckt fanrect_rectifier rf vstore sense nw1 nw2 nw3 nw4 vss\n"
+        ".subckt fanrect_rectifier rf vstore mid1 nw1 nw2 nw3 nw4 vss\n"
+        "X0 mid1 mid1 vss nw1 sg13_lv_pmos w=4u l=0.3u\n"
+        "X1 vstore vstore mid1 nw2 sg13_lv_pmos w=4u l=0.3u\n"
+        "X2 mid1 mid1 vss nw3 sg13_lv_pmos w=4u l=0.3u\n"
+        "X3 vstore vstore mid1 nw4 sg13_lv_pmos w=4u l=0.3u\n",
+        ".subckt fanrect_rectifier rf vstore mid1 nw1 nw2 nw3 nw4 vss\n"
         "x1 rf vss s1 s1 nw1 nw2 vss fanrect_stage\n"
-        "x2 rf s1 sense vstore nw3 nw4 vss fanrect_stage\n")
+        "x2 rf s1 mid1 vstore nw3 nw4 vss fanrect_stage\n")
     folder = build(tmp_path)
     (folder / "spec" / "harvest" / "typ" / "cells.spice").write_text(schematic + WELLS)
     assert wells.main([str(folder)]) == 0

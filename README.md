@@ -51,7 +51,7 @@ Every block is one hand-written ngspice subcircuit in `spice/`, and the top leve
 | Block | File | Content |
 |-------|------|---------|
 | fanrect_stage | spice/fanrect_stage.spice | Two body-switched diodes (pass PMOS 32/0.3 um, 8 fingers), 1.54 pF pump and 1.01 pF hold cap_cmim. Drawn. |
-| fanrect_rectifier | spice/fanrect_rectifier.spice | Three stages in series, the first from VSS, with stage 3's middle node (sense) and the six wells as ports. Drawn, 99.6 x 76.6 um. |
+| fanrect_rectifier | spice/fanrect_rectifier.spice | Three stages in series, the first from VSS, with stage 1's middle node (mid1) and the six wells as ports. Drawn, 99.6 x 76.6 um. |
 | fanrect_stage_wells, fanrect_wells | spice/fanrect_stage_wells.spice, spice/fanrect_wells.spice | The well-to-substrate junctions of the drawn wells (11.95 x 4.62 um each), beside a stage or the core. |
 | fanrect_store | spice/fanrect_store.spice | 20.2 pF of cap_cmim in eight units. |
 | fanrect_limiter | spice/fanrect_limiter.spice | fanrect_shunt_sense (trip at VSTORE / 4 equal to the gate-voltage difference of an hv and an lv NMOS) driving fanrect_shunt (24/0.5 um hv shunt with 520 ohm source degeneration). |
