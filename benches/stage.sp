@@ -10,6 +10,7 @@ fanrect stage bench: one body-switched stage in its place in the chain
 .include benches/match.spice
 
 .param level = 0.4333
+.param sweep = 1
 
 *----------------------------------------------------------------------
 * drive
@@ -42,6 +43,7 @@ xrwells  nwr1   nwr2   0          fanrect_stage_wells
 vrev     outrev 0      0.5
 
 .csparam drive_freq={freq}
+.csparam run_sweep={sweep}
 .tran {1 / (60 * freq)} {300 / freq} 0 {1 / (60 * freq)}
 
 .control
@@ -70,11 +72,13 @@ meas tran aicos  avg icos      from=$&tstart to=$&tstop
 let vf_peak_mv = 500 * (drop1 + drop2 + abs(drop1 - drop2))
 let ifwd_ua    = 1e6 * iout
 let irev_na    = -1e9 * ileak
+let drop2_mv   = 1000 * drop2
 let ratio_dec  = log10(iout / -ileak)
 let vmag2      = avsin * avsin + avcos * avcos
 let g_in_us    = 1e6 * (aisin * avsin + aicos * avcos) / vmag2
 let c_in_ff    = 1e15 * (aicos * avsin - aisin * avcos) / vmag2 / (2 * pi * drive_freq)
 echo "vf_peak_mv = $&vf_peak_mv"
+echo "drop2_mv = $&drop2_mv"
 echo "ifwd_ua = $&ifwd_ua"
 echo "irev_na = $&irev_na"
 echo "ratio_dec = $&ratio_dec"
@@ -82,23 +86,27 @@ echo "g_in_us = $&g_in_us"
 echo "c_in_ff = $&c_in_ff"
 
 * forward current and drop against the held level
-foreach mv 330 380 480 530
-  let held = $mv / 1000
-  alter vout1 dc = $&held
-  let held2 = 2 * held
-  alter vout2 dc = $&held2
-  let held3 = 3 * held
-  alter vout3 dc = $&held3
-  run
-  let vdrop1 = -v(midtest)
-  let vdrop2 = v(midtest) - v(out1)
-  meas tran drop1 max vdrop1   from=$&tstart to=$&tstop
-  meas tran drop2 max vdrop2   from=$&tstart to=$&tstop
-  meas tran iout  avg i(vsense) from=$&tstart to=$&tstop
-  let vf_mv = 500 * (drop1 + drop2 + abs(drop1 - drop2))
-  let if_ua = 1e6 * iout
-  echo "ifwd_ua_at_{$mv}mv = $&if_ua"
-  echo "vf_peak_mv_at_{$mv}mv = $&vf_mv"
+* The stage_drop2 row sets sweep = 0 and reads only the operating
+* level, which keeps its run near half a minute.
+if run_sweep > 0
+  foreach mv 330 380 480 530
+    let held = $mv / 1000
+    alter vout1 dc = $&held
+    let held2 = 2 * held
+    alter vout2 dc = $&held2
+    let held3 = 3 * held
+    alter vout3 dc = $&held3
+    run
+    let vdrop1 = -v(midtest)
+    let vdrop2 = v(midtest) - v(out1)
+    meas tran drop1 max vdrop1   from=$&tstart to=$&tstop
+    meas tran drop2 max vdrop2   from=$&tstart to=$&tstop
+    meas tran iout  avg i(vsense) from=$&tstart to=$&tstop
+    let vf_mv = 500 * (drop1 + drop2 + abs(drop1 - drop2))
+    let if_ua = 1e6 * iout
+    echo "ifwd_ua_at_{$mv}mv = $&if_ua"
+    echo "vf_peak_mv_at_{$mv}mv = $&vf_mv"
+  end
 end
 .endc
 
