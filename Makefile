@@ -20,7 +20,7 @@ RECORD        := $(PYTHON) -m fanrect.record
 
 TEMP_AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: test unit gds layout signoff wells picture pce stage wake pd mc stress-store tolerance plots
+.PHONY: test unit gds layout signoff wells picture pce stage wake pd mc stress-store tolerance match plots
 
 #----------------------------------------------------------------------
 # tests
@@ -38,14 +38,11 @@ signoff:
 	    signoff run $$config || exit $$?; \
 	done
 
-# The stage bench has no row, so signoff run leaves it out. One typical
-# run of it gives the check its stage netlist. The model bench writes
-# its own decks, so they are named.
+# The stage netlist comes from the stage_drop2 row's run. The model
+# bench writes its own decks, so they are named.
 wells:
-	$(PYTHON) -m fanrect.wells build/signoff/fanrect --bench harvest
+	$(PYTHON) -m fanrect.wells build/signoff/fanrect --bench harvest --bench stage
 	$(PYTHON) -m fanrect.wells build/signoff/fanrect --bench model --deck stage_fit.sp --deck core.sp
-	signoff sim signoff/fanrect.toml stage --corner typ --samples 0 -j 1 --out build/signoff/stage
-	$(PYTHON) -m fanrect.wells build/signoff/stage --bench stage
 
 #----------------------------------------------------------------------
 # layout
@@ -100,8 +97,14 @@ stress-store: gds
 
 tolerance:
 	$(RECORD) tolerance --out doc/records/tolerance.rst --target "make tolerance" \
-	    --run "$(PYTHON) -m fanrect.tolerance 0.95 --out build/tolerance" \
-	    --run "$(PYTHON) -m fanrect.tolerance 1.05 --out build/tolerance"
+	    --run "$(PYTHON) -m fanrect.tolerance --corner slow --out build/tolerance -j $(JOBS)"
+
+# The search copies the tree, so it takes the regulator and any other
+# change to the macro as it stands. --apply is left to a hand run,
+# because the reason in benches/match.spice must be written with it.
+match:
+	$(RECORD) match --out doc/records/match.rst --target "make match" \
+	    --run "$(PYTHON) -m fanrect.match --out build/match -j $(JOBS)"
 
 #----------------------------------------------------------------------
 # datasheet plots
