@@ -16,6 +16,7 @@ TEMP    ?=
 
 JOBS          ?= 2
 STAGE_SAMPLES ?= 30
+MATCH_START   ?=
 RECORD        := $(PYTHON) -m fanrect.record
 
 TEMP_AT := $(if $(TEMP),--at temp=$(TEMP))
@@ -100,11 +101,12 @@ tolerance:
 	    --run "$(PYTHON) -m fanrect.tolerance --corner slow --out build/tolerance -j $(JOBS)"
 
 # The search copies the tree, so it takes the regulator and any other
-# change to the macro as it stands. --apply is left to a hand run,
-# because the reason in benches/match.spice must be written with it.
+# change to the macro as it stands. MATCH_START (for example --lp 49)
+# starts it elsewhere than benches/match.spice. --apply is left to a
+# hand run, because the reason in that file must be written with it.
 match:
 	$(RECORD) match --out doc/records/match.rst --target "make match" \
-	    --run "$(PYTHON) -m fanrect.match --out build/match -j $(JOBS)"
+	    --run "$(PYTHON) -m fanrect.match --out build/match -j $(JOBS) $(MATCH_START)"
 
 #----------------------------------------------------------------------
 # datasheet plots

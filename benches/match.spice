@@ -6,9 +6,11 @@
 * at 1.30 V. A grid of harvest runs (C_S 0.36 to 0.41 pF, L_P 48 to
 * 53 nH, the inductor's loss scaled for Q = 30) found a narrow ridge, and
 * a finer grid across it peaked at 0.39 pF and 51 nH with 13.68 uA. The
-* values are frozen for every corner and power level. Note that the
-* network Q is near 13, so 10 fF more at RF moves the optimum by about
-* 1 nH.
+* values are frozen for every corner and power level. make match
+* (doc/records/match.rst) kept them as the choice for the worst load
+* current over slow, typ and fast at 902, 915 and 928 MHz, 11.26 uA at
+* slow and 928 MHz, on a 0.01 pF and 1 nH grid. Note that the network Q
+* is near 13, so 10 fF more at RF moves the optimum by about 1 nH.
 
 .subckt fanrect_match rf vss pin=-10 freq=915e6 delay=0
 

@@ -361,6 +361,10 @@ The external L-match is a series capacitor C_S from the source to RF
 and a shunt inductor L_P from RF to VSS. The values were chosen once on
 the extracted core with the limiter in place, at typ, -10 dBm and
 VSTORE held at 1.30 V, and are frozen for every corner and power level.
+A search for the highest lowest load current over slow, typ and fast at
+902, 915 and 928 MHz (``make match``, doc/records/match.rst, extracted
+core, no RF regulator) kept the same values on a 0.01 pF and 1 nH grid.
+Their lowest load current is 11.26 uA, at slow and 928 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -370,27 +374,69 @@ VSTORE held at 1.30 V, and are frozen for every corner and power level.
      - Note
    * - C_S
      - 0.39 pF
-     - 5 % tolerance, see below
+     - 5 % tolerance or better
    * - L_P
      - 51 nH
-     - Q = 30 at 915 MHz (9.773 ohm in series)
+     - 2 % tolerance or better, Q = 30 at 915 MHz (9.773 ohm in series)
 
-The network Q is near 13, so the load current depends on C_S. The table
-gives the load current at slow (1.30 V, -10 dBm, switch closed) with C_S
-5 % off either way, from ``make tolerance`` (doc/records/tolerance.rst,
-extracted core). The row load asks for at least 10.8 uA.
+The network Q is near 13, so the load current depends on both elements.
+The table gives the load current (1.30 V, -10 dBm, switch closed) and
+the sensitivity current (1.60 V, -12 dBm, switch open) at slow and
+915 MHz with one element off at a time, from ``make tolerance``
+(doc/records/tolerance.rst, extracted core, storage-node limiter only,
+no RF regulator). The rows load and sens ask for at least 10.8 uA and
+1.0 uA. Both rows hold with either element 2 % off. C_S may also be 5 %
+off, which leaves 1.4 % of margin on load when it is high, while L_P
+5 % off either way loses the load row.
 
 .. list-table::
    :header-rows: 1
 
-   * - C_S
-     - Load current at slow (uA)
-   * - 0.3705 pF (-5 %)
-     - 11.32
-   * - 0.39 pF
+   * - Element
+     - Value
+     - Load at slow (uA)
+     - Sens at slow (uA)
+   * - both nominal
+     - 0.39 pF, 51 nH
      - 11.85
-   * - 0.4095 pF (+5 %)
+     - 3.71
+   * - C_S -5 %
+     - 0.3705 pF
+     - 11.32
+     - 3.07
+   * - C_S -2 %
+     - 0.3822 pF
+     - 11.83
+     - 3.65
+   * - C_S +2 %
+     - 0.3978 pF
+     - 11.64
+     - 3.52
+   * - C_S +5 %
+     - 0.4095 pF
      - 10.95
+     - 2.91
+   * - L_P -5 %
+     - 48.45 nH
+     - 10.04
+     - 1.59
+   * - L_P -2 %
+     - 49.98 nH
+     - 11.63
+     - 3.28
+   * - L_P +2 %
+     - 52.02 nH
+     - 11.53
+     - 3.57
+   * - L_P +5 %
+     - 53.55 nH
+     - 10.20
+     - 2.56
+
+The band edges need a tighter match than the rows at 915 MHz. On the
+grid of ``make match``, 1 nH (2 %) off on L_P or 0.01 pF (2.6 %) off on
+C_S takes the slow load current at 902 or 928 MHz to 10.27 to 10.56 uA,
+under the 10.8 uA of the load row.
 
 A board parasitic at RF acts like a larger C_S. About 10 fF at RF moves
 the best L_P by 1 nH.

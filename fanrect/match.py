@@ -1,7 +1,7 @@
 #----------------------------------------------------------------------
 # match.py  L-match choice for the worst corner and band edge
 #----------------------------------------------------------------------
-# Usage: python3 -m fanrect.match [--out build/match] [-j 2] [--apply]
+# Usage: python3 -m fanrect.match [--out build/match] [-j 2] [--cs PF] [--lp NH] [--apply]
 
 import argparse
 import math
@@ -292,6 +292,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fanrect.match")
     parser.add_argument("--out", type=Path, default=Path("build/match"))
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--cs", type=float, help="start C_S in pF (default: the file's)")
+    parser.add_argument("--lp", type=float, help="start L_P in nH (default: the file's)")
     parser.add_argument("--apply", action="store_true",
                         help=f"write the chosen values into {MATCH}")
     args = parser.parse_args(argv)
@@ -299,7 +301,8 @@ def main(argv=None):
     began = time.monotonic()
     try:
         bench = Bench(Path.cwd(), args.out, args.jobs)
-        start = bench.nominal()
+        nominal = bench.nominal()
+        start = Network(args.cs or nominal.cs_pf, args.lp or nominal.lp_nh)
         conditions = [Condition(corner, freq) for corner in CORNERS for freq in FREQS]
         search = Search(bench, conditions)
         best = search.choose(start)

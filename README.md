@@ -107,15 +107,18 @@ with the extracted core.
 
 The typical corner gives 13.68 uA at the load point (17.8 % from the available power) and
 5.23 uA at the sensitivity point. At the band edges the slow load current is 11.35 uA (902 MHz)
-and 11.26 uA (928 MHz), and with the match's series capacitor 5 % off it is 11.32 uA (low) and
-10.95 uA (high) (doc/records/tolerance.rst). The stress row is open because the pass devices drop
+and 11.26 uA (928 MHz). At slow, load and sens hold with either match element 2 % off, and with
+C_S 5 % off (10.95 uA when high), while L_P 5 % off loses the load row (10.04 uA low, 10.20 uA
+high) (doc/records/tolerance.rst). The stress row is open because the pass devices drop
 0.85 to 0.93 V at the 0 dBm peak current, so a diode sees more than 1.32 V before any
 storage-node clamp that the sensitivity row allows. An RF regulator met it on the schematic but
 stopped the cold start, and is not in the macro (doc/design_failures.rst, 3.14 to 3.16). The
 clamp rows are met without mismatch (1.679 to 1.863 V, 31.2 nA or less) and missed with it,
 because the limiter's trip spreads with a sigma of about 51 mV (3.17 there). The three planted
 faults are caught: the PGOOD tap by pgood_rise, the selector slip by main (1.2775 V at slow),
-and the missing well contact by LVS of the core.
+and the missing well contact by LVS of the core. The selector fault is now held to the stage
+bench's row stage_drop2 instead, where it gives 519.2 mV at slow against at least 528 mV
+(536.7 mV clean, extracted stage, the selector's own run of `signoff run --only faults`).
 
 Open rows and parts not yet built are listed, with their best figure and reason, in
 `signoff/pending`, which every run prints. The datasheet, `doc/datasheet.rst`, gives the
@@ -244,7 +247,8 @@ The targets are listed below.
 | `make pd` | doc/records/pd.rst | the idle bench with PD asserted at 1.5 V, at typ, slow and fast and at -20 C and 85 C |
 | `make mc` | doc/records/mc.rst | the mc_sens point (slow, -20 C, -14 dBm, 1.60 V, switch open) with 100 mismatch samples, then the stage bench with `STAGE_SAMPLES` mismatch samples (30 by default) at typ, slow and fast |
 | `make stress-store` | doc/records/stress_store.rst | the stress bench at 0 dBm with 200 pF of external storage on VSTORE, 6000 cycles, at typ, slow and fast |
-| `make tolerance` | doc/records/tolerance.rst | the load point at slow with the match's series capacitor 5 % low and 5 % high, each in a copy of the tracked files |
+| `make tolerance` | doc/records/tolerance.rst | the load and sens points at slow with one match element at a time 2 % and 5 % low and high, each network in a copy of the tracked files |
+| `make match` | doc/records/match.rst | the search for the match whose lowest load current over typ, slow and fast at 902, 915 and 928 MHz is highest, in copies of the tracked files |
 
 `JOBS` (default 2) sets how many simulations run at once. The committed mc record was made with
 `STAGE_SAMPLES=10`, because one stage sample takes about two minutes on one thread.
