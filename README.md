@@ -116,9 +116,11 @@ stopped the cold start, and is not in the macro (doc/design_failures.rst, 3.14 t
 clamp rows are met without mismatch (1.679 to 1.863 V, 31.2 nA or less) and missed with it,
 because the limiter's trip spreads with a sigma of about 51 mV (3.17 there). The three planted
 faults are caught: the PGOOD tap by pgood_rise, the selector slip by main (1.2775 V at slow),
-and the missing well contact by LVS of the core. The selector fault is now held to the stage
-bench's row stage_drop2 instead, where it gives 519.2 mV at slow against at least 528 mV
-(536.7 mV clean, extracted stage, the selector's own run of `signoff run --only faults`).
+and the missing well contact by LVS of the core. Both simulated faults are now held to short
+rows. The selector slip gives 519.2 mV on stage_drop2 at slow against at least 528 mV (536.7 mV
+clean, extracted stage). The PGOOD tap gives 0.999 to 1.059 V on pgood_rise_nominal against
+1.15 to 1.60 V (1.363 to 1.401 V clean, schematic). Both figures come from `signoff sim` on
+patched copies, and the selector's from its own run of `signoff run --only faults` as well.
 
 Open rows and parts not yet built are listed, with their best figure and reason, in
 `signoff/pending`, which every run prints. The datasheet, `doc/datasheet.rst`, gives the
