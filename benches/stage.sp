@@ -69,16 +69,18 @@ meas tran avcos  avg vcos      from=$&tstart to=$&tstop
 meas tran aisin  avg isin      from=$&tstart to=$&tstop
 meas tran aicos  avg icos      from=$&tstart to=$&tstop
 
-let vf_peak_mv = 500 * (drop1 + drop2 + abs(drop1 - drop2))
-let ifwd_ua    = 1e6 * iout
-let irev_na    = -1e9 * ileak
-let drop2_mv   = 1000 * drop2
-let ratio_dec  = log10(iout / -ileak)
-let vmag2      = avsin * avsin + avcos * avcos
-let g_in_us    = 1e6 * (aisin * avsin + aicos * avcos) / vmag2
-let c_in_ff    = 1e15 * (aicos * avsin - aisin * avcos) / vmag2 / (2 * pi * drive_freq)
+let vf_peak_mv  = 500 * (drop1 + drop2 + abs(drop1 - drop2))
+let ifwd_ua     = 1e6 * iout
+let irev_na     = -1e9 * ileak
+let drop2_mv    = 1000 * drop2
+let drop_gap_mv = 1000 * (drop1 - drop2)
+let ratio_dec   = log10(iout / -ileak)
+let vmag2       = avsin * avsin + avcos * avcos
+let g_in_us     = 1e6 * (aisin * avsin + aicos * avcos) / vmag2
+let c_in_ff     = 1e15 * (aicos * avsin - aisin * avcos) / vmag2 / (2 * pi * drive_freq)
 echo "vf_peak_mv = $&vf_peak_mv"
 echo "drop2_mv = $&drop2_mv"
+echo "drop_gap_mv = $&drop_gap_mv"
 echo "ifwd_ua = $&ifwd_ua"
 echo "irev_na = $&irev_na"
 echo "ratio_dec = $&ratio_dec"

@@ -117,10 +117,11 @@ clamp rows are met without mismatch (1.679 to 1.863 V, 31.2 nA or less) and miss
 because the limiter's trip spreads with a sigma of about 51 mV (3.17 there). The three planted
 faults are caught: the PGOOD tap by pgood_rise, the selector slip by main (1.2775 V at slow),
 and the missing well contact by LVS of the core. Both simulated faults are now held to short
-rows. The selector slip gives 519.2 mV on stage_drop2 at slow against at least 528 mV (536.7 mV
-clean, extracted stage). The PGOOD tap gives 0.999 to 1.059 V on pgood_rise_nominal against
-1.15 to 1.60 V (1.363 to 1.401 V clean, schematic). Both figures come from `signoff sim` on
-patched copies, and the selector's from its own run of `signoff run --only faults` as well.
+rows. The selector slip puts diode 2's peak drop 88.2 mV below diode 1's on stage_drop2 at
+slow, against at most 82 mV (77.3 mV clean, extracted stage). The PGOOD tap gives 0.999 to
+1.059 V on pgood_rise_nominal against 1.15 to 1.60 V (1.363 to 1.401 V clean, schematic). The
+faulted figures come from the faults' own runs in `signoff run --only faults`, and the clean
+ones from `signoff sim`.
 
 Open rows and parts not yet built are listed, with their best figure and reason, in
 `signoff/pending`, which every run prints. The datasheet, `doc/datasheet.rst`, gives the
