@@ -55,7 +55,7 @@ L_P = 51 nH, whose lowest load current over slow, typ and fast at 902, 915 and 9
 Between the grid points the worst case gains at most about 0.03 uA by linear interpolation, so no
 finer step was run.
 
-## 5 A coarser harvest time step moves the figures
+## 5 Shorter harvest runs move the figures
 
 To shorten CI, the harvest bench was run with a time step of 1/40 of the RF period instead of
 1/60 (scratch tree, slow, 1.30 V, switch closed). The run took 24 % less time, but the current
