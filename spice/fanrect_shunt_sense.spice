@@ -29,11 +29,11 @@ xcu   vstore  n2   cap_cmim  w=4u   l=4u    $ 24 fF, balances the gate load on n
 *----------------------------------------------------------------------
 * threshold-difference pair
 *----------------------------------------------------------------------
-* Balance at n2 - n1 = VSTORE / 4. For 1 um square devices the hv-lv
-* difference is near 0.37 V and stays within about 15 mV over the corners
-* from 30 nA to 300 nA per square.
-xmh   a     n2    sp    vss   sg13_hv_nmos  w=0.9u  l=1u     $ with the 1:2 pull-down mirror, sets the trip near 1.7 V at ss -20 C
-xml   cl    n1    sp    vss   sg13_lv_nmos  w=1u    l=1u     $ 1 um square, where the difference is flattest
+* Balance at n2 - n1 = VSTORE / 4. The pair is 2 um long because its
+* mismatch and the mirrors' set most of the clamp's spread, and the longer
+* pair also tracks better over the corners.
+xmh   a     n2    sp    vss   sg13_hv_nmos  w=3u    l=2u     $ with the 1:2 pull-down mirror, sets the trip near 1.75 V at ss
+xml   cl    n1    sp    vss   sg13_lv_nmos  w=2u    l=2u     $ long for matching
 xmc   c     n3    cl    vss   sg13_hv_nmos  w=1u    l=0.5u   $ cascode, keeps xml under 1.2 V with VSTORE at 3 V
 xtl   sp    n2    vss   vss   sg13_hv_nmos  w=0.15u l=50u    $ tail, 1 nA at ss -20 C and 10 nA at ff 85 C at 1.6 V, small gate load on n2
 
@@ -47,12 +47,14 @@ xt2   sp    m     vss   vss   sg13_hv_nmos  w=3u    l=1u     $ ten times xmm
 *----------------------------------------------------------------------
 * output mirrors
 *----------------------------------------------------------------------
-xpa   a     a     vstore  vstore  sg13_hv_pmos  w=2u  l=1u   $ wide, low headroom at 1 V
-xpb   drive a     vstore  vstore  sg13_hv_pmos  w=2u  l=1u   $ pulls the gate up with the hv current
-xpc   c     c     vstore  vstore  sg13_hv_pmos  w=2u  l=1u   $ same as xpa
-xpd   e     c     vstore  vstore  sg13_hv_pmos  w=2u  l=1u   $ same as xpa
-xne   e     e     vss     vss     sg13_hv_nmos  w=2u  l=1u   $ same as xpa
-xnf   drive e     vss     vss     sg13_hv_nmos  w=4u  l=1u   $ twice xne, holds the gate down during a slow start
+* The mirrors run in weak inversion, where a current error moves the
+* balance directly, so they are 2 um long as well.
+xpa   a     a     vstore  vstore  sg13_hv_pmos  w=4u  l=2u   $ wide, low headroom at 1 V
+xpb   drive a     vstore  vstore  sg13_hv_pmos  w=4u  l=2u   $ pulls the gate up with the hv current
+xpc   c     c     vstore  vstore  sg13_hv_pmos  w=4u  l=2u   $ same as xpa
+xpd   e     c     vstore  vstore  sg13_hv_pmos  w=4u  l=2u   $ same as xpa
+xne   e     e     vss     vss     sg13_hv_nmos  w=4u  l=2u   $ same as xpa
+xnf   drive e     vss     vss     sg13_hv_nmos  w=8u  l=2u   $ twice xne, holds the gate down during a slow start
 
 * xcf gives the loop its zero and lifts the shunt gate on fast edges.
 xcf   vstore  drive  cap_cmim  w=4u  l=4u   $ 24 fF, larger stalls a slow start at ss -20 C
