@@ -33,6 +33,26 @@ xnet     source  rf    vss  fanrect_network
 .ends fanrect_match_rising
 
 *----------------------------------------------------------------------
+* source with a field drop
+*----------------------------------------------------------------------
+* The amplitude rises over one edge from t = 0, falls to {plow} at
+* {tdrop}, stays there for {tlow} and returns to {pin}, every edge
+* linear and {edge} long. Each brace term is put in parentheses, because
+* ngspice pastes a B-source's brace expressions in as text.
+
+.subckt fanrect_match_step rf vss pin=0 plow=-20 freq=915e6 tdrop=300n tlow=2u edge=10n
+.param ahigh = {sqrt(0.4 * exp(pin / 10 * ln(10)))}
+.param alow  = {sqrt(0.4 * exp(plow / 10 * ln(10)))}
+.param tback = {tdrop + edge + tlow}
+.param adrop = {ahigh - alow}
+bsource  source  vss  v = (({ahigh}) * min(1, time / ({edge}))
++                         - ({adrop}) * (min(1, max(0, (time - ({tdrop})) / ({edge})))
++                                      - min(1, max(0, (time - ({tback})) / ({edge})))))
++                         * sin(({2 * pi * freq}) * time)
+xnet     source  rf    vss  fanrect_network
+.ends fanrect_match_step
+
+*----------------------------------------------------------------------
 * 50 ohm source resistance and L-match
 *----------------------------------------------------------------------
 

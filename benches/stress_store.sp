@@ -19,54 +19,29 @@ cext   vstore 0  200p
 vpd    pddrv 0     0
 rpd    pddrv pd    10k
 
-.save v(xdut.xrect.s1) v(xdut.xrect.s2) v(xdut.vstore_core) v(vstore)
-+     v(xdut.mid1) v(xdut.xrect.m2) v(xdut.xrect.m3)
-+     v(xdut.nw1) v(xdut.nw2) v(xdut.nw3) v(xdut.nw4) v(xdut.nw5) v(xdut.nw6)
+.save v(vstore)
 .tran {1/(40*freq)} {6000/freq} 0 {1/(40*freq)} uic
+.csparam stress_from = 0
 .csparam tstop = {6000/freq}
 
 .control
 set num_threads=1
 run
+.endc
 
-* stage k: input, middle node, output, wells
-let in1  = 0 * time
-let in2  = v(xdut.xrect.s1)
-let in3  = v(xdut.xrect.s2)
-let out1 = v(xdut.xrect.s1)
-let out2 = v(xdut.xrect.s2)
-let out3 = v(xdut.vstore_core)
-let mid1 = v(xdut.mid1)
-let mid2 = v(xdut.xrect.m2)
-let mid3 = v(xdut.xrect.m3)
-let wa1  = v(xdut.nw1)
-let wa2  = v(xdut.nw3)
-let wa3  = v(xdut.nw5)
-let wb1  = v(xdut.nw2)
-let wb2  = v(xdut.nw4)
-let wb3  = v(xdut.nw6)
+.include benches/device_stress.spice
 
-let vmax_v = 0
-foreach k 1 2 3
-  let pairmax = vecmax(abs(in$k - mid$k))
-  let pairmax = max(pairmax, vecmax(abs(in$k - wa$k)))
-  let pairmax = max(pairmax, vecmax(abs(mid$k - wa$k)))
-  let pairmax = max(pairmax, vecmax(abs(mid$k - out$k)))
-  let pairmax = max(pairmax, vecmax(abs(mid$k - wb$k)))
-  let pairmax = max(pairmax, vecmax(abs(out$k - wb$k)))
-  echo "stage$k = $&pairmax"
-  let vmax_v = max(vmax_v, pairmax)
-end
-
+.control
 let vstore_end_v = v(vstore)[length(time) - 1]
 echo "vstore_end_v = $&vstore_end_v"
 
-* no figure from a run that stopped early
+* no figure from a run that stopped early or missed a node
 let tend = time[length(time) - 1]
-if tend > 0.999 * tstop
+if tend > 0.999 * tstop and devok
+  let vmax_v = devmax
   echo "vmax_v = $&vmax_v"
 else
-  echo "run stopped at $&tend s, vmax_v not printed"
+  echo "run stopped at $&tend s or a device node is missing, vmax_v not printed"
 end
 .endc
 
