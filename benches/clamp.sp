@@ -12,9 +12,17 @@ fanrect clamp: limiter current against VSTORE
 * drop across the 10 ohm source resistance. The onset is VSTORE at 1 uA,
 * where the sense's own draw is under 40 nA of it.
 
-* limiter and store
-xlim   0 vstore vstore 0  fanrect_limiter
+* limiter and store, no RF
+xlim   0 0 vstore 0  fanrect_limiter
 xstore vstore 0  fanrect_store
+
+* copy of the RF regulator's detuning switch
+* The copy's gate follows detune through a buffer so that it adds no load,
+* and its drain is held at 0.1 V. Its onset is the VSTORE at which it
+* passes 1 uA.
+edet   gcopy  0       xlim.detune  0  1
+vcopy  dcopy  0       0.1
+xcopy  dcopy  gcopy   0  0  sg13_hv_nmos  w=10u  l=0.45u
 
 * swept source
 vsup   src    0       0
@@ -29,27 +37,52 @@ meas dc i160 find ilim when v(vstore)=1.6
 meas dc v500 find v(vstore) when ilim=5e-4 cross=1
 meas dc i300 find ilim when v(vstore)=3.0
 
-* shunt onset and the drive seen by the RF regulator below it
-meas dc v1u find v(vstore) when ilim=1e-6 cross=1
-let vbelow30 = v1u - 0.03
-let vbelow50 = v1u - 0.05
-meas dc drive0  find v(xlim.gate) when v(vstore)=$&v1u
-meas dc drive30 find v(xlim.gate) when v(vstore)=$&vbelow30
-meas dc drive50 find v(xlim.gate) when v(vstore)=$&vbelow50
-
 let i150_na  = 1e9 * i150
 let i160_na  = 1e9 * i160
 let v500ua_v = v500
 let i300_ma  = 1e3 * i300
-let onset_v  = v1u
 echo "i150_na = $&i150_na"
 echo "i160_na = $&i160_na"
 echo "v500ua_v = $&v500ua_v"
 echo "i300_ma = $&i300_ma"
-echo "onset_v = $&onset_v"
-echo "drive_onset_v = $&drive0"
-echo "drive_30mv_below_v = $&drive30"
-echo "drive_50mv_below_v = $&drive50"
+
+* coarse onsets
+let icopy = -i(vcopy)
+meas dc v1u find v(vstore) when ilim=1e-6 cross=1
+meas dc vdetune find v(vstore) when icopy=1e-6 cross=1
+let vtop = v1u + 10m
+let vbottom = vdetune - 20m
+meas dc itop find ilim when v(src)=$&vtop
+set itop_coarse = $&itop
+
+* fine sweep over both onsets
+* The 2 mV steps are too coarse for the 1 uA points, since the shunt
+* goes from tens of nanoamperes to hundreds of microamperes within
+* 6 mV. The fine sweep starts with the shunt already conducting, and
+* its first point must agree with the coarse sweep, or the onsets are
+* not printed.
+dc vsup $&vtop $&vbottom -0.1m
+let ilim = (v(src) - v(vstore)) / 10
+let icopy = -i(vcopy)
+let itop_fine = ilim[0]
+meas dc v1u find v(vstore) when ilim=1e-6 cross=1
+meas dc vdetune find v(vstore) when icopy=1e-6 cross=1
+meas dc drive0  find v(xlim.gate) when v(vstore)=$&v1u
+meas dc detune0 find v(xlim.detune) when v(vstore)=$&vdetune
+let agree = abs(itop_fine / $itop_coarse - 1) lt 0.05
+
+let onset_v  = v1u
+let detune_onset_v = vdetune
+let detune_gap_mv = 1e3 * (v1u - vdetune)
+if agree
+  echo "onset_v = $&onset_v"
+  echo "detune_onset_v = $&detune_onset_v"
+  echo "detune_gap_mv = $&detune_gap_mv"
+  echo "drive_onset_v = $&drive0"
+  echo "detune_at_onset_v = $&detune0"
+else
+  echo "fine sweep starts off the coarse one, onsets not printed"
+end
 .endc
 
 .end

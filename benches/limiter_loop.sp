@@ -27,7 +27,7 @@ fanrect limiter_loop: phase margin of the shunt limiter loop
 xrect  rf vstore mid1  nw1 nw2 nw3 nw4 nw5 nw6 0  fanrect_rectifier
 xwells nw1 nw2 nw3 nw4 nw5 nw6 0                  fanrect_wells
 xstore vstore 0     fanrect_store
-xsense vstore drive 0     fanrect_shunt_sense
+xsense vstore drive detune 0  fanrect_shunt_sense
 xshunt vstore gate 0      fanrect_shunt
 xmatch rf 0  fanrect_match pin=-100 freq={freq}
 
@@ -36,22 +36,25 @@ vprobe drive gate  dc 0
 iprobe 0     gate  dc 0
 
 * clamp current
-* The limiter settles on its clamp only through its own slow loop, and a
-* solver that starts cold on that loop can land on a false state at the
-* slow cold corner. So the clamp current is fed from a source held at the
-* clamp level through a large ideal inductor. The inductor is a short
-* for the operating point and open for the ac runs, so the loop sees
-* VSTORE driven by a pure current, as from a current source.
-.param  vhold = 1.7
-vfeed  feed  0       {vhold}
-lfeed  feed  vstore  1meg
+* The clamp current comes from an ideal current source, which is open for
+* the ac runs. A level held through a large inductor served while the
+* loop's DC gain was near 73 dB. The shunt sense's spill cascode raised
+* it to 90 to 100 dB, where the held level must be right to 0.1 uV, and
+* a fresh operating point at the slow corner misses that by enough to
+* leave the shunt off. A bare current source lets Newton find a false
+* state near 10 V instead, so bcap sinks 1 mA/V above 2.0 V. It carries
+* nothing at the clamp, and a run whose VSTORE reaches 1.95 V prints no
+* figure.
+.param  vhold = 1.75
+ifeed  0       vstore  dc {iclamp}
+bcap   vstore  0       i = 1m * max(0, v(vstore) - 2.0)
 .csparam iset = {iclamp}
 
 * chain bias
 * Without RF the chain's inner nodes and wells sit at picoampere leakage
 * levels. On the extracted core Newton fails on them at the slow corner
 * (and at typ for 10 uA) even from a .nodeset, and the transient fallback
-* leaves VSTORE near 0 V behind the inductor. Each is tied through 1 Gohm
+* lands on a false state. Each is tied through 1 Gohm
 * to the typical corner's settled level, with each well at its diode's
 * higher terminal. The resistors carry picoamperes at DC and load nodes
 * of about 1 pF with a pole near 160 Hz, far below the loop crossing.
@@ -70,43 +73,26 @@ rw2     chain2 nw2       1g
 rw3     chain3 nw3       1g
 rw4     chain4 nw4       1g
 rw5     chain5 nw5       1g
-rw6     feed   nw6       1g
+rw6     vstore nw6       1g
 
 * divider start
 * The divider carries tens of picoamperes at the slow cold corner, so
 * Newton gets the taps as a starting point and a higher iteration limit.
-* A run whose current misses iclamp by more than 10 % prints no figure.
 .options itl1=1000
 .nodeset v(xsense.n1)={vhold/4} v(xsense.n2)={vhold/2} v(xsense.n3)={3*vhold/4}
 
 .control
 set num_threads=1
 
-* clamp level for the set current, from a sweep of the held level
-* The knee is too sharp for 1 mV steps at 10 uA, so a second sweep of
-* 10 uV steps over 4 mV around the first estimate sets the level.
-dc vfeed 1.0 2.4 1m
-let ifeed = -i(vfeed)
-meas dc vcoarse find v(vstore) when ifeed=$&iset cross=1
-let vlow = vcoarse - 2m
-let vhigh = vcoarse + 2m
-dc vfeed $&vlow $&vhigh 10u
-let ifeed = -i(vfeed)
-meas dc vclamp find v(vstore) when ifeed=$&iset cross=1
-alterparam vhold = $&vclamp
-reset
 op
 let vstore_v = v(vstore)
-let iclamp_ua = -1e6 * i(vfeed)
+let iclamp_ua = 1e6 * iset
 echo "vstore_v = $&vstore_v"
 echo "iclamp_ua = $&iclamp_ua"
 let valid = 0
-let ierr = abs(iclamp_ua / (1e6 * iset) - 1)
 if vstore_v > 1.0
-  if vstore_v < 3.0
-    if ierr < 0.1
-      let valid = 1
-    end
+  if vstore_v < 1.95
+    let valid = 1
   end
 end
 set isvalid = $&valid
