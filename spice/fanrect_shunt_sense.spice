@@ -50,16 +50,15 @@ xt2   sp    m     vss   vss   sg13_hv_nmos  w=3u    l=1u     $ ten times xmm
 * The mirrors run in weak inversion, where a current error moves the
 * balance directly, so they are 2 um long as well. The hv current goes
 * to detune first, where xnd takes 1.65 times xne, and the rest spills
-* through xsp to drive, where xnf takes the remainder. xnd and xnf
-* together take what the old 8/2 um pull-down took, so the shunt trips
-* where it did.
+* through xsp to drive, where xnf takes the remainder. Together they
+* take about twice xne's current, which sets the shunt's trip.
 xpa   a     a     vstore  vstore  sg13_hv_pmos  w=4u    l=2u   $ wide, low headroom at 1 V
 xpb   detune a    vstore  vstore  sg13_hv_pmos  w=4u    l=2u   $ same as xpa
 xpc   c     c     vstore  vstore  sg13_hv_pmos  w=4u    l=2u   $ same as xpa
 xpd   e     c     vstore  vstore  sg13_hv_pmos  w=4u    l=2u   $ same as xpa
 xne   e     e     vss     vss     sg13_hv_nmos  w=12u   l=2u   $ wide, for the match to xnd
 xnd   detune e    vss     vss     sg13_hv_nmos  w=19.8u l=2u   $ 1.65 times xne, sets the detune trip
-xnf   drive e     vss     vss     sg13_hv_nmos  w=7.4u  l=8u   $ sets the gap, see below
+xnf   drive e     vss     vss     sg13_hv_nmos  w=8.5u  l=8u   $ sets the gap, see below
 
 *----------------------------------------------------------------------
 * detune spill
@@ -70,13 +69,14 @@ xnf   drive e     vss     vss     sg13_hv_nmos  w=7.4u  l=8u   $ sets the gap, s
 * the gap grows with absolute temperature, 1.42 times from ss -20 C to
 * ff 85 C. xnf is therefore 8 um long, where its threshold sits lower
 * than xnd's, so that its share falls as the temperature rises and the
-* gap grows only 1.30 times.
-xsp   drive n2    detune  vstore  sg13_hv_pmos  w=1u    l=0.45u   $ holds detune near VSTORE / 2 + |Vtp| while drive is low
+* gap grows only 1.29 times. xsp's gate sits on e, not on a divider
+* tap, so that detune's swing does not couple into the taps.
+xsp   drive e     detune  vstore  sg13_hv_pmos  w=1u    l=0.45u   $ holds detune one |Vtp| above e while drive is low
 
 * The spill path has a pole near 50 kHz at ff 85 C, where xsp carries
 * about a nanoampere. xcs carries the loop signal around it, and is
 * kept small because detune's rise kicks drive through it.
-xcs   detune  drive  cap_cmim  w=3.6u  l=3.6u   $ 20 fF, phase margin 50 deg at ff 85 C and 10 uA
+xcs   detune  drive  cap_cmim  w=3.6u  l=3.6u   $ 20 fF, phase margin 58 deg at ff 85 C and 10 uA
 
 * xcf gives the loop its zero and lifts the shunt gate on fast edges.
 xcf   vstore  drive  cap_cmim  w=4u  l=4u   $ 24 fF, larger stalls a slow start at ss -20 C
