@@ -44,6 +44,12 @@ xcb   vstore  m    cap_cmim  w=6u  l=6u             $ 54 fF, boost of 0.3 uA at 
 xmm   m     m     vss   vss   sg13_hv_nmos  w=0.3u  l=1u     $ boost mirror input
 xt2   sp    m     vss   vss   sg13_hv_nmos  w=3u    l=1u     $ ten times xmm
 
+* Below about 1.45 V at ss -20 C the mirrors carry almost nothing, and
+* xcf and xcs hold drive near half of VSTORE on a rise. xbd sinks as
+* much from drive as xcb feeds into xmm, so the shunt stays off during a
+* start. It also cancels xcf's lift on a fast edge above the clamp.
+xbd   drive m     vss   vss   sg13_hv_nmos  w=0.3u  l=1u     $ same as xmm, half of it leaves 12 uA at 1.4 V on a 3.3 us ramp
+
 *----------------------------------------------------------------------
 * output mirrors
 *----------------------------------------------------------------------
@@ -78,7 +84,7 @@ xsp   drive e     detune  vstore  sg13_hv_pmos  w=1u    l=0.45u   $ holds detune
 * kept small because detune's rise kicks drive through it.
 xcs   detune  drive  cap_cmim  w=3.6u  l=3.6u   $ 20 fF, phase margin 58 deg at ff 85 C and 10 uA
 
-* xcf gives the loop its zero and lifts the shunt gate on fast edges.
+* xcf gives the loop its zero.
 xcf   vstore  drive  cap_cmim  w=4u  l=4u   $ 24 fF, larger stalls a slow start at ss -20 C
 
 .ends fanrect_shunt_sense
