@@ -5,9 +5,10 @@ fanrect limiter_ramp: limiter draw while VSTORE rises fast
 * VSTORE rises from 0 to 1.45 V in {tramp}, the rate at which the model
 * starts the -10 dBm cold start at the slow corner, and stays there. The
 * limiter's current is read from a 0 V source in its supply, so the
-* store's charging current is not counted. The figures are the mean and
-* the peak over 1.12 to 1.25 V, where the wake-up record and the startup
-* bench part, and the current with VSTORE held at the end.
+* store's charging current is not counted. The figures are the mean
+* over 1.12 to 1.25 V, where the wake-up record and the startup bench
+* part, the peak over the whole ramp, and the current with VSTORE held
+* at the end.
 
 .param tramp = 2.2u
 .param thold = 2u
@@ -34,7 +35,7 @@ let t125 = 1.25 / 1.45 * tramp
 let tlate = tstop - 0.2u
 let ilim = i(vmeas)
 meas tran imean avg ilim from=$&t112 to=$&t125
-meas tran ipeak max ilim from=$&t112 to=$&t125
+meas tran ipeak max ilim from=0 to=$&tramp
 meas tran iheld avg ilim from=$&tlate to=$&tstop
 meas tran gatepeak max v(xlim.gate) from=0 to=$&tramp
 

@@ -64,7 +64,7 @@ xpc   c     c     vstore  vstore  sg13_hv_pmos  w=4u    l=2u   $ same as xpa
 xpd   e     c     vstore  vstore  sg13_hv_pmos  w=4u    l=2u   $ same as xpa
 xne   e     e     vss     vss     sg13_hv_nmos  w=12u   l=2u   $ wide, for the match to xnd
 xnd   detune e    vss     vss     sg13_hv_nmos  w=19.8u l=2u   $ 1.65 times xne, sets the detune trip
-xnf   drive e     vss     vss     sg13_hv_nmos  w=8.5u  l=8u   $ sets the gap, see below
+xnf   drive e     vss     vss     sg13_hv_nmos  w=8.1u  l=8u   $ sets the gap, see below
 
 *----------------------------------------------------------------------
 * detune spill
