@@ -125,7 +125,10 @@ in the CI run of 8bca93b.
 
 Fix: xbd, a copy of the boost mirror's input xmm, sinks from the shunt
 gate as much as xcb feeds into xmm. The same startup run took 2802
-cycles. Half of it (0.15 um) still left 12 uA near 1.4 V at slow. The
+cycles at slow (cef6346), and 2266 and 1802 cycles at typ and fast
+(94a541c, `--corner typ,fast -j 2`). The wake bench
+(`signoff sim signoff/fanrect.toml wake --corner typ,slow,fast --samples 0 -j 2`)
+gave 231, 215 and 242 cycles. Half of it (0.15 um) still left 12 uA near 1.4 V at slow. The
 cost is at 0 dBm, where xcf no longer lifts the gate on the first edge,
 see 2.6.
 
