@@ -10,14 +10,60 @@
 * x follows nearly the whole RF swing while both switches are off. xhx
 * lifts it towards VSTORE - Vth so that the switch drains never forward
 * bias on a negative peak, and it carries only leakage once x settles.
-xcd   rf    x     cap_cmim  w=18u  l=18u                           $ 0.49 pF, bottom plate at x
-xmx   x     act   vss     vss     sg13_hv_nmos  w=20u  l=0.45u  ng=4  $ detector switch, 0.2 S per volt class
-xmt   x     detune vss    vss     sg13_hv_nmos  w=10u  l=0.45u  ng=2  $ VSTORE input switch
-xhx   vstore vstore x     vss     sg13_hv_nmos  w=0.15u l=20u        $ tens of nA at most while a switch holds x low
+xcd   rf     x      cap_cmim  w=18u  l=18u                            $ 0.49 pF, bottom plate at x
+xmx   x      act    vss     vss     sg13_hv_nmos  w=20u   l=0.45u  ng=4  $ about 2 mS at 0.3 V over its threshold
+xmt   x      detune vss     vss     sg13_hv_nmos  w=10u   l=0.45u  ng=2  $ VSTORE input switch
+xhx   vstore vstore x       vss     sg13_hv_nmos  w=0.15u l=20u         $ tens of nA at most while a switch holds x low
+
+*----------------------------------------------------------------------
+* RF enable
+*----------------------------------------------------------------------
+* xre rectifies the top of x into e against xel. Without RF e stays near
+* VSS, so the reference and every bias current taken from it stay off.
+xre   x      x      e       vss     sg13_hv_nmos  w=0.15u l=2u
+xce   e      vss    cap_cmim  w=5u   l=5u                             $ 40 fF, rides through a detuned cycle
+xel   e      vstore vss     vss     sg13_hv_nmos  w=0.15u l=40u         $ about 0.1 uA, so e drops to VSS within a few cycles of RF leaving
+
+*----------------------------------------------------------------------
+* reference, I = Vgs / R
+*----------------------------------------------------------------------
+* The hv NMOS gate-source voltage falls with temperature as fast as
+* rhigh does, so the current stays within a few percent from -20 to
+* 85 C. xck couples x into b to start the loop once RF arrives.
+xq1   b      a      vss     vss     sg13_hv_nmos  w=1u    l=2u
+xres  a      en     vss     rhigh   w=0.5u  l=2000u                     $ 5.9 Mohm, 90 nA at typ
+xen   en     e      vss     vss     sg13_hv_nmos  w=1u    l=0.5u
+xq2   c      b      a       vss     sg13_hv_nmos  w=1u    l=2u
+xp1   c      c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u
+xp2   b      c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u
+xck   x      b      cap_cmim  w=1u   l=1u                             $ start-up kick
+
+*----------------------------------------------------------------------
+* replica and comparator
+*----------------------------------------------------------------------
+* xr is the pass device of stage 1 at 1/53 of its width, drawing from h
+* into mid1 in the dip. xa holds h near VSS and passes the replica's
+* charge from o. o falls once the replica's average passes the current
+* of xp3, which sets the threshold. Its well follows the pass device's.
+xr    mid1   mid1   h       nr      sg13_lv_pmos  w=0.6u  l=0.3u        $ same length as the pass device, 5 mV mismatch sigma
+xsa   h      mid1   nr      nr      sg13_lv_pmos  w=0.15u l=0.5u        $ well to h in the dip
+xsb   mid1   h      nr      nr      sg13_lv_pmos  w=0.15u l=0.5u        $ well to mid1 above h
+xch   h      vss    cap_cmim  w=4.5u l=4.5u                           $ 30 fF, keeps h within 50 mV of VSS
+
+xp4   g0     c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u
+xb    g0     g0     vss     vss     sg13_hv_nmos  w=0.4u  l=1u
+xa    o      g0     h       vss     sg13_hv_nmos  w=2u    l=1u          $ five times xb, h sits at VSS at the threshold current
+xp3   o      c      vstore  vstore  sg13_hv_pmos  w=2.5u  l=2u          $ five times the reference, sets the threshold
 
 *----------------------------------------------------------------------
 * switch drive
 *----------------------------------------------------------------------
-xad   act   vstore vss    vss     sg13_hv_nmos  w=0.15u l=10u        $ holds the switch off without RF
+* The excess of the replica over xp3 flows in xpl, and xo copies it
+* eight times into act. xad makes act a copy of the switch's own gate
+* voltage at that current, and xsk holds act at VSS below 20 nA.
+xpl   o      o      vstore  vstore  sg13_hv_pmos  w=0.3u  l=0.45u
+xo    act    o      vstore  vstore  sg13_hv_pmos  w=2.4u  l=0.45u
+xad   act    act    vss     vss     sg13_hv_nmos  w=0.15u l=4u
+xsk   act    a      vss     vss     sg13_hv_nmos  w=0.25u l=2u          $ a quarter of the reference
 
 .ends fanrect_regulator
