@@ -13,7 +13,7 @@
 xcd   rf     x      cap_cmim  w=18u  l=18u                            $ 0.49 pF, bottom plate at x
 xmx   x      act    vss     vss     sg13_hv_nmos  w=20u   l=0.45u  ng=4  $ about 2 mS at 0.3 V over its threshold
 xmt   x      detune vss     vss     sg13_hv_nmos  w=10u   l=0.45u  ng=2  $ VSTORE input switch
-xhx   vstore vstore x       vss     sg13_hv_nmos  w=0.15u l=20u         $ tens of nA at most while a switch holds x low
+xhx   vstore vstore x       vss     sg13_hv_nmos  w=0.15u l=10u         $ 0.4 uA at most while a switch holds x low
 
 *----------------------------------------------------------------------
 * RF enable
@@ -60,10 +60,11 @@ xp3   o      c      vstore  vstore  sg13_hv_pmos  w=2.5u  l=2u          $ five t
 *----------------------------------------------------------------------
 * The excess of the replica over xp3 flows in xpl, and xo copies it
 * eight times into act. xad makes act a copy of the switch's own gate
-* voltage at that current, and xsk holds act at VSS below 20 nA.
+* voltage at that current.
 xpl   o      o      vstore  vstore  sg13_hv_pmos  w=0.3u  l=0.45u
 xo    act    o      vstore  vstore  sg13_hv_pmos  w=2.4u  l=0.45u
 xad   act    act    vss     vss     sg13_hv_nmos  w=0.15u l=4u
-xsk   act    a      vss     vss     sg13_hv_nmos  w=0.25u l=2u          $ a quarter of the reference
+xsk   act    vstore vss     vss     sg13_hv_nmos  w=0.15u l=40u         $ holds act at VSS until xo passes 0.1 uA, RF or none
+xca   act    vss    cap_cmim  w=8u   l=8u                             $ 100 fF against the switch's drain overlap, keeps act's ripple under 0.1 V
 
 .ends fanrect_regulator
