@@ -1,0 +1,85 @@
+fanrect regulator sense bench: held value after a step in the dip's depth
+*----------------------------------------------------------------------
+* regulator_sense.sp  cycles for the held value to settle after a step
+*----------------------------------------------------------------------
+* The chain and regulator are those of regulator_trip. The drive steps
+* from -12 to -10 dBm over one RF cycle, which deepens the dip of
+* stage 1's middle node by about 40 mV and keeps it below the threshold.
+* The held value is the replica's source h, sampled at the end of every
+* cycle, just before the next dip.
+
+.include benches/match.spice
+
+.param level    = {vdd / 3}
+.param alow     = {sqrt(0.4 * pow(10, -12 / 10))}
+.param ahigh    = {sqrt(0.4 * pow(10, -10 / 10))}
+.param astep    = {ahigh - alow}
+.param before   = 150
+.param after    = 60
+
+*----------------------------------------------------------------------
+* drive
+*----------------------------------------------------------------------
+bsource  source  0  v = ({alow} + {astep} * min(1, max(0, time * {freq} - {before})))
++                       * sin({2 * pi * freq} * time)
+xnet     source  rf  0  fanrect_network
+
+*----------------------------------------------------------------------
+* chain
+*----------------------------------------------------------------------
+xtest    rf  0     mid1  out1  nwt1 nwt2 0  fanrect_stage
+xtwells  nwt1 nwt2 0                        fanrect_stage_wells
+xnext    rf  out1  midn  out2  nwn1 nwn2 0  fanrect_stage
+xnwells  nwn1 nwn2 0                        fanrect_stage_wells
+xlast    rf  out2  midl  out3  nwl1 nwl2 0  fanrect_stage
+xlwells  nwl1 nwl2 0                        fanrect_stage_wells
+vout1    out1  0  {level}
+vout2    out2  0  {2 * level}
+vout3    out3  0  {3 * level}
+
+*----------------------------------------------------------------------
+* regulator
+*----------------------------------------------------------------------
+vstore   vstore  0  {vdd}
+xreg     rf  mid1  vstore  0  0  fanrect_regulator
+.ic v(xreg.x) = {vdd}
+
+.csparam drive_freq = {freq}
+.csparam step_cycle = {before}
+.csparam run_cycles = {before + after}
+.tran {1 / (50 * freq)} {(before + after) / freq} 0 {1 / (50 * freq)}
+
+.control
+set num_threads=1
+let period = 1 / drive_freq
+
+run
+let depth = -v(mid1)
+let before_from = (step_cycle - 10) * period
+let before_to   = step_cycle * period
+let final_from  = (run_cycles - 10) * period
+let final_to    = run_cycles * period
+meas tran depth_before max depth from=$&before_from to=$&before_to
+meas tran depth_after max depth from=$&final_from to=$&final_to
+let final_at = run_cycles * period - period / 50
+meas tran held_final find v(xreg.h) at=$&final_at
+
+* last cycle-end sample still more than 5 mV from the final value
+let settled_at = step_cycle
+let cycle = step_cycle + 1
+while cycle <= run_cycles
+  let sample_at = cycle * period - period / 50
+  meas tran held find v(xreg.h) at=$&sample_at
+  if abs(held - held_final) > 5m
+    let settled_at = cycle
+  end
+  let cycle = cycle + 1
+end
+
+let step_mv = 1000 * (depth_after - depth_before)
+let settle_cycles = settled_at - step_cycle
+echo "step_mv = $&step_mv"
+echo "settle_cycles = $&settle_cycles"
+.endc
+
+.end
