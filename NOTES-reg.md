@@ -82,6 +82,14 @@ Trip (regulator_trip, nominal, mV above the load-point depth):
 | slow   | no trip by +3 dB | 13.9          |
 | fast   | no trip by +3 dB | 20.2          |
 
+In 30 mismatch samples at typ, 20 samples at 1.30 V tripped between -0.9 and
+39.9 mV (mean 19.9 mV) and 10 did not trip by +3 dB; at 1.75 V, 29 tripped
+between -4.2 and 38.5 mV (mean 16.1 mV) and one did not. The 0.5 um mirrors
+and the comparator pair, not the replica, set most of that spread. The bench
+takes about 19 s of CPU a run against its 10 s budget (370 cycles with all
+three stages, which keep the load-point depth flat with VSTORE: 553.8 mV at
+1.30 V and 551.9 mV at 1.75 V at typ).
+
 Stress (benches/stress.sp from wt-shunt, 2400 cycles, detune input tied to
 VSS, device list of the six diodes only):
 
@@ -106,5 +114,11 @@ share under PD at 85 C is over its 30 nA, through xhx, x, xre, e and xel.
 
 Start-up at slow, -10 dBm: 3213 cycles (limit 4000), no false edges.
 
-Sense (regulator_sense, typ, 1.30 V): a 44.7 mV step in the depth, held value
-h within 5 mV after 3 cycles (limit 2).
+Sense (regulator_sense, 1.30 V, held value h sampled before each dip, limit
+2 cycles):
+
+| Corner | Step in depth | Cycles to within 5 mV |
+|--------|---------------|-----------------------|
+| typ    | 44.7 mV       | 3                     |
+| slow   | 46.5 mV       | 38, reference not running |
+| fast   | 42.5 mV       | 1                     |
