@@ -18,25 +18,31 @@ xhx   vstore vstore x       vss     sg13_hv_nmos  w=0.15u l=10u         $ 0.4 uA
 *----------------------------------------------------------------------
 * RF enable
 *----------------------------------------------------------------------
-* xre rectifies the top of x into e against xel. Without RF e stays near
-* VSS, so the reference and every bias current taken from it stay off.
-xre   x      x      e       vss     sg13_hv_nmos  w=0.15u l=2u
-xce   e      vss    cap_cmim  w=5u   l=5u                             $ 40 fF, rides through a detuned cycle
-xel   e      vstore vss     vss     sg13_hv_nmos  w=0.15u l=40u         $ about 0.1 uA, so e drops to VSS within a few cycles of RF leaving
+* y is a small copy of x that no switch loads, so it keeps its swing
+* while the regulator detunes. xre rectifies its top into e against xel.
+* Without RF e stays near VSS, so the reference and every bias current
+* taken from it stay off.
+xcy   rf     y      cap_cmim  w=4u   l=4u                             $ 25 fF, the match absorbs it with xcd
+xhy   vstore vstore y       vss     sg13_hv_nmos  w=0.3u  l=1u
+xre   y      y      e       vss     sg13_hv_nmos  w=1u    l=0.5u
+xce   e      vss    cap_cmim  w=3u   l=3u                             $ 15 fF, e follows RF within ten cycles
+xel   e      vstore vss     vss     sg13_hv_nmos  w=0.15u l=100u        $ about 40 nA, e falls within a microsecond of RF leaving
 
 *----------------------------------------------------------------------
 * reference, I = Vgs / R
 *----------------------------------------------------------------------
-* The hv NMOS gate-source voltage falls with temperature as fast as
-* rhigh does, so the current stays within a few percent from -20 to
-* 85 C. xck couples x into b to start the loop once RF arrives.
+* The hv NMOS gate-source voltage and rhigh both fall with temperature,
+* so the current moves less than either. It needs about 1.3 V of VSTORE
+* at typ to reach its full value. As e rises, xck kicks b up and xst pulls c down to start the
+* loop. xst turns off as b comes up.
 xq1   b      a      vss     vss     sg13_hv_nmos  w=1u    l=2u
 xres  a      en     vss     rhigh   w=0.5u  l=2000u                     $ 5.9 Mohm, 90 nA at typ
 xen   en     e      vss     vss     sg13_hv_nmos  w=1u    l=0.5u
 xq2   c      b      a       vss     sg13_hv_nmos  w=1u    l=2u
 xp1   c      c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u
 xp2   b      c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u
-xck   x      b      cap_cmim  w=1u   l=1u                             $ start-up kick
+xst   c      e      b       vss     sg13_hv_nmos  w=0.3u  l=1u          $ start-up, off once b is within a threshold of e
+xck   e      b      cap_cmim  w=3u   l=3u                             $ 15 fF, kicks b up as e rises
 
 *----------------------------------------------------------------------
 * replica and comparator
@@ -65,6 +71,6 @@ xpl   o      o      vstore  vstore  sg13_hv_pmos  w=0.3u  l=0.45u
 xo    act    o      vstore  vstore  sg13_hv_pmos  w=2.4u  l=0.45u
 xad   act    act    vss     vss     sg13_hv_nmos  w=0.15u l=4u
 xsk   act    vstore vss     vss     sg13_hv_nmos  w=0.15u l=40u         $ holds act at VSS until xo passes 0.1 uA, RF or none
-xca   act    vss    cap_cmim  w=8u   l=8u                             $ 100 fF against the switch's drain overlap, keeps act's ripple under 0.1 V
+xca   act    vss    cap_cmim  w=5u   l=5u                             $ 40 fF against the switch's drain overlap
 
 .ends fanrect_regulator

@@ -122,3 +122,51 @@ Sense (regulator_sense, 1.30 V, held value h sampled before each dip, limit
 | typ    | 44.7 mV       | 3                     |
 | slow   | 46.5 mV       | 38, reference not running |
 | fast   | 42.5 mV       | 1                     |
+
+## 8 Recorded attempt 2 (y enable and a fast start-up)
+
+Attempt 1 held the depth only after 160 cycles in stress_held at typ and
+1.75 V, while the field is fully on after 60, so its worst device voltage
+(1.411 V) came before the regulator acted. Attempt 2 takes the enable from
+y (25 fF from rf, no switch on it), speeds e up (15 fF, a 1 um rectifier),
+and starts the reference with a 15 fF kick from e into b and a pull-down on
+c. The switch then engages after about 70 cycles instead of 160, still after
+the field is up, and stress_held at typ stayed at 1.410 V (1.75 V), 1.427 V
+(1.80 V) and 1.853 V (3.0 V, detune input tied to VSS).
+
+Trip (nominal, mV):
+
+| Corner | VSTORE 1.30 V    | VSTORE 1.75 V |
+|--------|------------------|---------------|
+| typ    | 22.3             | 8.4           |
+| slow   | no trip by +3 dB | -14.9         |
+| fast   | no trip by +3 dB | 18.9          |
+
+The kick and the pull-down leave the reference's resistor voltage set partly
+by e at 1.75 V, so the threshold falls with VSTORE faster than in attempt 1.
+
+Stress (2400 cycles, as attempt 1):
+
+| Corner | vmax_v  | VSTORE end | VSTORE peak | Drift, last 300 cycles |
+|--------|---------|------------|-------------|------------------------|
+| typ    | none    | 1.867 V    | 2.020 V     | 53.8 mV, not settled   |
+| slow   | 1.450 V | 1.830 V    | 1.917 V     | 15.0 mV                |
+| fast   | none    | 1.770 V    | 2.162 V     | 47.6 mV, not settled   |
+
+The store overshoots less than in attempt 1, but the regulated state
+wanders by 50 mV at typ and fast, so the row prints no figure there.
+
+Off-state cost at typ with the match unchanged: load 12.14 uA (-11.2 %) and
+sens 4.28 uA (-18.2 %). Idle: iq 391.0 nA at typ and 670.2 nA at fast,
+pd_leak 57.4 nA at typ and 95.2 nA at fast, over the regulator's 30 nA share
+at 85 C because VSTORE, xhy, y, xre, e and xel form a path of two hv
+thresholds.
+
+## 9 What is left
+
+A detector whose bias runs only with RF needs about 100 cycles to come alive
+at 0.1 uA, and the field in stress and stress_held is up after 60. The
+reference must also hold its current from VSTORE = 1.0 V at ss and -20 C,
+which a Vgs / R loop with hv PMOS mirrors cannot. Either needs a different
+reference (for instance one on lv devices below a local clamp), and the
+trip's mismatch spread (about 40 mV at typ) needs larger mirrors and pair.
