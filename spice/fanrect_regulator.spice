@@ -33,8 +33,8 @@ xel   e      vstore vss     vss     sg13_hv_nmos  w=0.15u l=100u        $ about 
 *----------------------------------------------------------------------
 * The hv NMOS gate-source voltage and rhigh both fall with temperature,
 * so the current moves less than either. It needs about 1.3 V of VSTORE
-* at typ to reach its full value. As e rises, xck kicks b up and xst pulls c down to start the
-* loop. xst turns off as b comes up.
+* at typ to reach its full value. As e rises, xck kicks b up and xst
+* pulls c down to start the loop. xst turns off as b comes up.
 xq1   b      a      vss     vss     sg13_hv_nmos  w=1u    l=2u
 xres  a      en     vss     rhigh   w=0.5u  l=2000u                     $ 5.9 Mohm, 90 nA at typ
 xen   en     e      vss     vss     sg13_hv_nmos  w=1u    l=0.5u
