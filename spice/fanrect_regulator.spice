@@ -16,33 +16,28 @@ xmt   x      detune vss     vss     sg13_hv_nmos  w=10u   l=0.45u  ng=2  $ VSTOR
 xhx   vstore vstore x       vss     sg13_hv_nmos  w=0.15u l=10u         $ 0.4 uA at most while a switch holds x low
 
 *----------------------------------------------------------------------
-* RF enable
+* reference
 *----------------------------------------------------------------------
-* y is a small copy of x that no switch loads, so it keeps its swing
-* while the regulator detunes. xre rectifies its top into e against xel.
-* Without RF e stays near VSS, so the reference and every bias current
-* taken from it stay off.
-xcy   rf     y      cap_cmim  w=4u   l=4u                             $ 25 fF, the match absorbs it with xcd
-xhy   vstore vstore y       vss     sg13_hv_nmos  w=0.3u  l=1u
-xre   y      y      e       vss     sg13_hv_nmos  w=1u    l=0.5u
-xce   e      vss    cap_cmim  w=3u   l=3u                             $ 15 fF, e follows RF within ten cycles
-xel   e      vstore vss     vss     sg13_hv_nmos  w=0.15u l=100u        $ about 40 nA, e falls within a microsecond of RF leaving
+* Beta multiplier in weak inversion. The drop on xres is n.kT/q.ln 2 and
+* rppd moves little over corners, so the current rises about 1.75 times
+* from ss -20 C to ff 85 C, somewhat faster than the chain's load-point
+* current. It is the only current drawn without RF, about 8 nA a branch
+* at typ, and it holds its value from VSTORE = 1.0 V at ss -20 C.
+xp1   c      c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u          $ unit of the threshold mirror
+xp2   g0     c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u
+xn1   g0     g0     vss     vss     sg13_hv_nmos  w=0.5u  l=8u          $ long for matching, also biases xa
+xn2   c      g0     r       vss     sg13_hv_nmos  w=1u    l=8u   ng=2   $ twice xn1
+xres  r      vss    vss     rppd    w=0.5u  l=6600u                     $ about 3 Mohm
 
-*----------------------------------------------------------------------
-* reference, I = Vgs / R
-*----------------------------------------------------------------------
-* The hv NMOS gate-source voltage and rhigh both fall with temperature,
-* so the current moves less than either. It needs about 1.3 V of VSTORE
-* at typ to reach its full value. As e rises, xck kicks b up and xst
-* pulls c down to start the loop. xst turns off as b comes up.
-xq1   b      a      vss     vss     sg13_hv_nmos  w=1u    l=2u
-xres  a      en     vss     rhigh   w=0.5u  l=2000u                     $ 5.9 Mohm, 90 nA at typ
-xen   en     e      vss     vss     sg13_hv_nmos  w=1u    l=0.5u
-xq2   c      b      a       vss     sg13_hv_nmos  w=1u    l=2u
-xp1   c      c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u
-xp2   b      c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u
-xst   c      e      b       vss     sg13_hv_nmos  w=0.3u  l=1u          $ start-up, off once b is within a threshold of e
-xck   e      b      cap_cmim  w=3u   l=3u                             $ 15 fF, kicks b up as e rises
+* start-up
+* The loop also has a state with no current, which the operating point
+* can find. w sits high only in that state, because xzu's leakage then
+* outweighs xzd, and xsu pulls c down until g0 takes over. xck holds c
+* low while VSTORE rises from an empty store.
+xzu   w      vstore vstore  vstore  sg13_hv_pmos  w=10u   l=0.45u       $ off, leakage only
+xzd   w      g0     vss     vss     sg13_hv_nmos  w=0.15u l=40u         $ a sixteenth of xn1
+xsu   c      w      vss     vss     sg13_hv_nmos  w=20u   l=0.5u   ng=4 $ wide, so that its subthreshold current starts the loop at ss -20 C
+xck   c      vss    cap_cmim  w=10u  l=10u                            $ 150 fF, against xp3's gate capacitance to VSTORE
 
 *----------------------------------------------------------------------
 * replica and comparator
@@ -50,27 +45,29 @@ xck   e      b      cap_cmim  w=3u   l=3u                             $ 15 fF, k
 * xr is the pass device of stage 1 at 1/53 of its width, drawing from h
 * into mid1 in the dip. xa holds h near VSS and passes the replica's
 * charge from o. o falls once the replica's average passes the current
-* of xp3, which sets the threshold. Its well follows the pass device's.
+* of xp3, which sets the threshold. Without RF o rises to VSTORE and
+* xp3 carries nothing, so the threshold current is not a standing one.
+* The replica's well follows the pass device's.
 xr    mid1   mid1   h       nr      sg13_lv_pmos  w=0.6u  l=0.3u        $ same length as the pass device, 5 mV mismatch sigma
 xsa   h      mid1   nr      nr      sg13_lv_pmos  w=0.15u l=0.5u        $ well to h in the dip
 xsb   mid1   h      nr      nr      sg13_lv_pmos  w=0.15u l=0.5u        $ well to mid1 above h
 xch   h      vss    cap_cmim  w=4.5u l=4.5u                           $ 30 fF, keeps h within 50 mV of VSS
+xcg   g0     vss    cap_cmim  w=6u   l=6u                             $ 55 fF, keeps h's ripple out of the reference
 
-xp4   g0     c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u
-xb    g0     g0     vss     vss     sg13_hv_nmos  w=0.4u  l=1u
-xa    o      g0     h       vss     sg13_hv_nmos  w=2u    l=1u          $ five times xb, h sits at VSS at the threshold current
-xp3   o      c      vstore  vstore  sg13_hv_pmos  w=2.5u  l=2u          $ five times the reference, sets the threshold
+xa    m      g0     h       vss     sg13_hv_nmos  w=2u    l=8u   ng=4   $ four times xn1, h sits 50 to 90 mV below VSS at the threshold
+xac   o      g0     m       vss     sg13_hv_nmos  w=4u    l=0.5u        $ self-cascode, keeps xa's drain near 0.1 V over VSTORE
+xp3   o      c      vstore  vstore  sg13_hv_pmos  w=4.5u  l=2u   ng=9   $ nine units of xp1, sets the threshold
 
 *----------------------------------------------------------------------
 * switch drive
 *----------------------------------------------------------------------
 * The excess of the replica over xp3 flows in xpl, and xo copies it
-* eight times into act. xad makes act a copy of the switch's own gate
-* voltage at that current.
+* sixteen times into act. xad turns it back into a gate voltage, so the
+* drive is proportional. Without RF xo is off and xsk carries nothing.
 xpl   o      o      vstore  vstore  sg13_hv_pmos  w=0.3u  l=0.45u
-xo    act    o      vstore  vstore  sg13_hv_pmos  w=2.4u  l=0.45u
-xad   act    act    vss     vss     sg13_hv_nmos  w=0.15u l=4u
-xsk   act    vstore vss     vss     sg13_hv_nmos  w=0.15u l=40u         $ holds act at VSS until xo passes 0.1 uA, RF or none
+xo    act    o      vstore  vstore  sg13_hv_pmos  w=4.8u  l=0.45u
+xad   act    act    vss     vss     sg13_hv_nmos  w=0.15u l=16u
+xsk   act    g0     vss     vss     sg13_hv_nmos  w=0.5u  l=8u          $ sinks one reference current, holds act at VSS against the switch's drain overlap
 xca   act    vss    cap_cmim  w=5u   l=5u                             $ 40 fF against the switch's drain overlap
 
 .ends fanrect_regulator
