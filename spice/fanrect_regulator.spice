@@ -21,7 +21,7 @@ xhx   vstore vstore x       vss     sg13_hv_nmos  w=0.15u l=10u         $ 0.4 uA
 * Beta multiplier in weak inversion. The drop on xres is n.kT/q.ln 2 and
 * rppd moves little over corners, so the current rises about 1.75 times
 * from ss -20 C to ff 85 C, somewhat faster than the chain's load-point
-* current. It is the only current drawn without RF, about 8 nA a branch
+* current. It is the only current drawn without RF, about 7 nA a branch
 * at typ, and it holds its value from VSTORE = 1.0 V at ss -20 C.
 xp1   c      c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u          $ unit of the threshold mirror
 xp2   g0     c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u
@@ -51,7 +51,7 @@ xck   c      vss    cap_cmim  w=10u  l=10u                            $ 150 fF, 
 xr    mid1   mid1   h       nr      sg13_lv_pmos  w=0.6u  l=0.3u        $ same length as the pass device, 5 mV mismatch sigma
 xsa   h      mid1   nr      nr      sg13_lv_pmos  w=0.15u l=0.5u        $ well to h in the dip
 xsb   mid1   h      nr      nr      sg13_lv_pmos  w=0.15u l=0.5u        $ well to mid1 above h
-xch   h      vss    cap_cmim  w=4.5u l=4.5u                           $ 30 fF, keeps h within 50 mV of VSS
+xch   h      vss    cap_cmim  w=4.5u l=4.5u                           $ 30 fF, holds h between dips
 xcg   g0     vss    cap_cmim  w=6u   l=6u                             $ 55 fF, keeps h's ripple out of the reference
 
 xa    m      g0     h       vss     sg13_hv_nmos  w=2u    l=8u   ng=4   $ four times xn1, h sits 50 to 90 mV below VSS at the threshold
