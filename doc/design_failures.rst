@@ -7,9 +7,9 @@
 fanrect design failures
 =======================
 
-Each note gives a failure seen in simulation while the first cut was
-built, its cause and the fix that the design now carries. Every figure is
-from the schematic.
+Each note gives a failure seen in simulation, its cause and the fix that
+the design now carries. Figures are from the schematic unless a note
+names the extracted core or stage.
 
 1 Rectifier
 ===========
@@ -483,7 +483,90 @@ pair alone with the first mirrors (sigma 35 mV in 12 seeds, clamp at
 1.744 V at slow) gave 1.581 V, and 1.544 and 1.523 V with the larger
 capacitors, while a boost capacitor four times larger raised it to
 1.605 V. None was taken, since each makes the stress row, already
-missed, worse. The clamp rows stay open in mismatch.
+missed, worse. The clamp rows stayed open in mismatch until the long pair
+was taken with the detune spill of note 3.18.
+
+3.18 Detune gap proportional to temperature
+-------------------------------------------
+
+The shunt sense's detune output takes the hv current of the trip pair
+first (xnd, 1.65 times xne) and spills the rest through xsp to the shunt
+gate (xnf), so the gap between the detune and shunt onsets depends only
+on the ratio of xnf to xnd. With both devices of equal length the gap is
+4 n kT/q times the log of the current ratio, and it grew 1.42 times from
+slow (-20 C) to fast (85 C). With xne, xnd and xnf at 12, 19.8 and
+4.2 um (all 2 um long) the 30-sample clamp runs gave 29.6 to 39.3 mV at
+slow and 44.3 to 53.6 mV at fast, outside the 30 to 50 mV window at both
+ends. xnf is now 8 um long, where its threshold is lower than that of
+the 2 um xnd, so its share falls with temperature and the gap grows only
+1.29 times. The larger area also brought the gap's sigma from 2.4 to
+1.3 mV. The 30-sample runs (``signoff sim signoff/fanrect.toml clamp
+--corner typ,slow,fast --samples 30 -j 1``, limiter schematic) gave 36.1
+to 42.2 mV (typ), 31.7 to 37.3 mV (slow) and 41.3 to 47.9 mV (fast), with
+the detune onset at 1.654 V or more. Adding a device to the sense
+reorders the mismatch draws, and the last such change (xbd, note 3.21)
+moved the fast gap to 49.8 mV in the same seeds, so xnf was narrowed
+from 8.5 to 8.1 um.
+
+3.19 Pole in the spill path
+---------------------------
+
+The cascode xsp carries about 1 nA at fast and 85 C, and with the
+capacitance on detune it put a pole near 50 kHz in the shunt's loop. The
+phase margin at fast and 10 uA fell from 52.2 deg to 16.1 deg (xnf 2 um
+long) and 28.9 deg (8 um long). xcs (20 fF) from detune to the shunt gate
+carries the loop signal around the pole, which gave 50 deg, and with
+xsp's gate on the mirror node e instead of the divider tap n2 the margin
+is 58.7 deg. On n2, detune's swing reached the tap through xsp's gate
+capacitance.
+
+3.20 limiter_loop lost its operating point
+------------------------------------------
+
+The spill raised the loop's DC gain from about 73 dB to 89 to 101 dB.
+The bench held VSTORE at the swept clamp level through 1 Mohm, and the
+fresh operating point at that level landed at 0.0015 uA or 166 uA
+instead of the set current at slow, so no margin was printed. Passing
+the level in two parts, starting Newton from the sweep's solution, and
+reltol 1e-6 with abstol 1e-15 each failed at some corner. The bench now
+feeds the clamp current from a current source, with a bench element
+that sinks 1 mA/V above 2.0 V so that Newton cannot settle near 10 V
+with the shunt off. All nine points print a margin.
+
+3.21 Shunt draw on a fast VSTORE rise
+-------------------------------------
+
+The new bench limiter_ramp drives the limiter alone with VSTORE rising
+from 0 to 1.45 V in 2.2 us and prints the mean current from 1.12 to
+1.25 V and the peak over the ramp (``signoff sim signoff/fanrect.toml
+limiter_ramp --corner slow,typ,fast --samples 0 -j 1``, schematic). Until
+the mirrors carry current (VSTORE near 1.1 V at typ and 1.45 V at slow),
+xcf and xcs hold the shunt gate near half of VSTORE, which reached
+0.64 V at typ and 0.77 V at slow. The sense of commit 8bca93b drew
+4.83 uA at slow, in line with note 6.4, and the long pair without a fix
+7.53 uA. xbd, a copy of the boost mirror's input, now sinks from the
+shunt gate as much as xcb feeds into that mirror. The draw fell to
+0.31 uA at slow, and the peak over the ramp is 0.75 uA or less at every
+corner, about what the limiter's capacitors take. The startup bench at
+slow took 2802 cycles against 3265 without xbd (2864 in the CI run of
+commit 8bca93b). With xbd at half its width the draw near 1.4 V at slow
+was still 12 uA on a 3.3 us ramp.
+
+3.22 Shunt alone at 0 dBm
+-------------------------
+
+Without the RF regulator the 2400-cycle stress run prints no figure,
+because VSTORE is still falling at its end (``signoff sim
+signoff/fanrect.toml stress --corner typ --samples 0 -j 1``). After the
+overshoot the trip stage sits at balance with the shunt gate near
+0.84 V, and VSTORE falls only as fast as the sense's nanoampere output
+makes up for the current that xcf and xcs draw from the gate. With the
+sense of commit 5508f2f VSTORE peaked at 2.245 V and drifted by 25 mV
+over the last 300 cycles. With the final sense it peaks at 2.461 V,
+ends at 1.895 V and drifts by 58 mV, the higher peak from xbd (note
+3.21). The regulator was to take the first edge through mid1 and hold
+VSTORE below the shunt's onset through detune, and xbd stays because the
+start-up gain is certain while the stress row is open either way.
 
 4 Benches
 =========
@@ -629,6 +712,19 @@ and the part of its output that was kept names no failing item. The
 likeliest cause is this bench passing its 2-minute budget on a slower
 machine, since it came within 10 % of the budget locally.
 
+4.11 Measures and brace terms in the new stress decks
+-----------------------------------------------------
+
+A batch deck with .meas lines ran its transient a second time, and the
+measured values were not vectors in the control block, so the settling
+test of the stress and regulator_step decks read nothing. Both decks now
+take their measures inside the control block. ngspice also pastes a
+B-source's brace expressions in as text, so ``{ahigh - alow} * x``
+became ``ahigh - alow * x``, and the step source held the field at
+-20 dBm and then at zero. Each brace term of fanrect_match_step is now
+in parentheses. A test with one node of the device list left out
+stopped the run with an error and no figure.
+
 5 Layout
 ========
 
@@ -765,6 +861,17 @@ there. The limiter's shunt therefore conducts while VSTORE rises fast,
 and the model does not carry that draw. The gap is left open and stated
 beside the record.
 
+6.5 Wake-up gap after the shunt fix
+-----------------------------------
+
+With the shunt's draw on a rise at its capacitive floor (note 3.21), the
+startup bench at slow takes 2802 cycles, and the model (``python3 -m
+fanrect.model --pin -10 --cstore 0 --corner slow``) raises PGOOD after
+1982 cycles (1738 at typ, 1489 at fast). The 820 cycles left at slow lie
+outside the limiter, in the detector, the switch or the chain, and were
+not traced. The model's clamp figures now come from the clamp bench of
+the long-pair sense (nominal runs).
+
 7 Records and faults
 ====================
 
@@ -890,4 +997,277 @@ are the limiter's shunt, because the bench has no load on VOUT. Its
 mismatch turns it on at 1.60 V in about a fifth of the samples at this
 corner, and where it draws more than 0.5 mA the clamp_level figure of
 that sample would lie below 1.60 V. The 30-sample clamp runs show the
-same spread (3.17), and the rows clamp_leak and clamp_level are open.
+same spread (3.17). The mc record predates the long-pair sense of note
+3.18, which meets both clamp rows in the 30-sample runs, and was not
+made again.
+
+7.4 Selector fault lowers diode 2's drop
+----------------------------------------
+
+With xa2's gate on its own anode, the selector no longer pulls diode 2's
+well up to the anode while the diode conducts. The well lags below the
+anode, the pass device's source junction is forward-biased, and both the
+drop and the current fall, where a rise from body effect was expected.
+The stage bench at slow (``signoff sim signoff/fanrect.toml stage
+--corner slow --samples 0 --at sweep=0``, extracted stage) gave the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Clean
+     - Selector fault
+   * - Diode 1 peak drop (mV)
+     - 614.0
+     - 607.4
+   * - Diode 2 peak drop (mV)
+     - 536.7
+     - 519.2
+   * - Diode 1 less diode 2 (mV)
+     - 77.3
+     - 88.2
+   * - Forward current (uA)
+     - 12.41
+     - 11.44
+
+A floor on diode 2's drop alone would move with the next match. Scratch
+copies of the stage bench at slow with C_S at 0.37 and 0.41 pF and L_P at
+49 and 53 nH gave 528.1 to 536.7 mV on the clean diode 2, so a limit half
+way to the fault would fail the clean stage at 49 nH. The difference of
+the two drops moved by under 1 mV (76.7 to 77.3 mV clean, 87.2 to
+88.2 mV faulted). The row stage_drop2 therefore holds the difference at
+82 mV or less at slow, and the selector fault is aimed at it. The PGOOD
+tap fault is aimed at pgood_rise_nominal, three runs without mismatch
+(0.999 to 1.059 V faulted, 1.363 to 1.401 V clean, schematic), instead of
+the 90 mismatch runs of pgood_rise. Both were caught in ``signoff run
+signoff/fanrect.toml --only faults -j 1``.
+
+8 Match
+=======
+
+8.1 Shunt inductor tolerance
+----------------------------
+
+``make tolerance`` (doc/records/tolerance.rst) ran load and sens at slow
+and 915 MHz with one match element off at a time (extracted core). Load
+held with C_S 5 % off (11.32 uA low, 10.95 uA high) and with either
+element 2 % off (11.53 uA or more), but L_P 5 % off gave 10.04 uA (low)
+and 10.20 uA (high) against 10.8 uA. Sens held everywhere (1.59 uA or
+more against 1.0 uA). The network Q near 13 leaves no more, so the
+datasheet asks for L_P within 2 %.
+
+8.2 Band edges
+--------------
+
+``make match`` (doc/records/match.rst, 41 runs, 8.1 minutes on 2 cores)
+kept C_S = 0.39 pF and L_P = 51 nH as the choice for the worst load
+current over slow, typ and fast at 902, 915 and 928 MHz, 11.26 uA at
+slow and 928 MHz. One grid step off (1 nH or 0.01 pF) takes slow at 902
+or 928 MHz to 10.27 to 10.56 uA. The rows are taken at 915 MHz, so the
+band edges are a datasheet figure, not a row.
+
+8.3 Shorter harvest runs
+------------------------
+
+Two ways to shorten the harvest bench for CI were tried on scratch
+copies at slow and rejected. A time step of 1/40 of the RF period instead
+of 1/60 took 24 % less time but moved load by -3.0 % (11.50 against
+11.85 uA) and the -12 dBm point by -5.1 %. A run of 200 RF cycles
+instead of 300 took 25 % less time and moved load by 0.1 % but sens by
+2.2 %, because the open-switch point is still settling.
+
+9 RF regulator on stage 1's forward drop
+========================================
+
+The regulator of architecture 5.2 watches the depth of mid1 below VSS
+with a replica of stage 1's pass device (xr, lv PMOS 0.6/0.3 um, 1/53 of
+the pass width) from a held node h into mid1 in a switched well, and
+detunes the match through 0.49 pF of cap_cmim from RF to node x and
+sg13_hv NMOS switches from x to VSS. Every figure in this section is
+from the schematic regulator with the extracted core or stage, from
+``signoff sim`` of the named bench without mismatch unless a sample count
+is given.
+
+9.1 Replica current is half lost
+--------------------------------
+
+A peak comparison needs a pull-up on h of the threshold density times
+the replica width whenever RF is present, about 4 uA for 0.6 um at the
+6.5 uA/um that lies 20 to 45 mV above the load point. Current fed into
+mid1 was expected to be pumped back to the store by the chain. On the
+reduced deck at typ, -10 dBm and 0.4333 V on stage 1's output, 1 uA
+forced into mid1 raised stage 1's output current by only 0.50 uA (14.78
+to 15.28 uA), so a peak comparison would cost about 2 uA of the load
+row. The regulator therefore compares the replica's average current
+with a threshold current. Stage 1's pass device carries 137.5 uA peak
+and 14.8 uA average at the load point (typ), with a half-height width of
+0.17 ns.
+
+9.2 Comparator node too slow for the dip's charge
+-------------------------------------------------
+
+The first comparator sourced 1.8 uA into its output node through 20 um
+devices. The replica moves 0.2 to 0.5 fC a dip, and the node fell by
+12 mV over 300 cycles while the depth rose by 120 mV (typ), so the switch
+never turned on. The threshold current was brought near the chain's
+average scaled by the width ratio (0.45 uA for 0.6 um), with small
+devices on the node.
+
+9.3 Relaxation oscillation with an integrating drive
+----------------------------------------------------
+
+With the comparator node integrating and only a weak pull-down on the
+switch gate, the gate ran to VSTORE, the depth fell from 0.61 to 0.03 V,
+and the loop released again within about 50 cycles (typ). The excess
+current now flows in a diode-connected PMOS, a copy eight times larger
+feeds the switch gate, and a diode-connected hv NMOS turns it back into
+a gate voltage, so the drive is proportional.
+
+9.4 Switch gate pumped by x
+---------------------------
+
+The 20 um switch's drain overlap coupled x into its gate, which rippled
+from 0.06 to 0.43 V each cycle, turned the switch on at x's negative
+peaks and held x's low peak at -0.2 V at the load point (typ). 40 to
+100 fF on the gate and a 0.1 uA hold-down stopped it.
+
+9.5 Bias only while RF is present
+---------------------------------
+
+The first two attempts ran the reference only while an enable node,
+rectified from RF, was up, so that the regulator drew nothing without
+RF. Rectified from x, the enable fell once the regulator detuned (x
+peaked at 1.2 V, the enable fell from 1.3 to 0.18 V within 200 cycles at
+0 dBm and 1.86 V, typ, reduced deck), the reference stopped, and the
+switch gate stayed high on its hold capacitor. A separate 25 fF copy of
+RF kept the enable up, but the reference then needed 70 to 160 cycles to
+come alive, while the field in stress and stress_held is fully up after
+60 cycles, so the worst device voltage came before the switch acted.
+The enable path (two hv thresholds from VSTORE to VSS) also raised
+pd_leak to 57 to 95 nA at typ and fast, over the regulator's 30 nA share.
+
+9.6 Reference headroom
+----------------------
+
+The Vgs / R reference of the first two attempts (hv NMOS, hv follower,
+hv PMOS mirrors, 5.9 Mohm of rhigh) needs about 1.3 V of VSTORE at typ.
+Its current (DC, enable held on) rose from 43 nA at 1.0 V to 93 nA at
+1.8 V at typ, from 24 to 75 nA at slow and from 79 to 121 nA at fast, so
+the threshold moved with VSTORE and the regulator was not in control
+from 1.0 V at ss and -20 C. Forms with an lv NMOS at the foot either
+stuck half-started or let the start-up device set the current.
+
+9.7 Threshold current over corners
+----------------------------------
+
+Attempt 3 replaced the enabled reference with a standing beta multiplier
+in weak inversion (rppd, about 3 Mohm), which draws 10.7 to 25.3 nA from
+1.0 to 3.0 V over the corners and stays within 4 % of its 1.3 V value at
+1.0 V and ss -20 C. With h held by xa, the replica's average current
+32 mV above the load-point depth (1.30 V) is 0.150, 0.172 and 0.203 uA
+at slow, typ and fast, so the threshold current must rise 1.36 times
+from slow to fast, while the 20 to 45 mV window spans only about 20 % of
+current (the trip moves about 127 mV for each e-fold of replica
+current). The beta multiplier rises 1.75 times, so slow trips low and
+fast high. An lv NMOS in triode in series with the resistor cut the rise
+to 1.46 to 1.52 times but gave the loop a second stable state at ss
+-20 C that the operating point found. Short PMOS units against long ones
+would give the correction but need 136 units on the comparator node.
+The loop's zero-current state was also found by the operating point at
+typ, and a leakage-driven start-up (xzu, xzd, xsu) now leaves it at
+every corner from 1.0 to 3.0 V.
+
+9.8 Slow comparator near the threshold
+--------------------------------------
+
+Below the threshold the threshold source leaves saturation and the
+comparator node sits at VSTORE, and the drive starts only once the node
+has fallen to the diode's knee, 0.45 to 0.6 V below VSTORE. Near the
+threshold the excess current is a few nanoamperes, so on the trip
+bench's 3 dB ramp the node lags by 100 cycles or more and the reading
+jumps with small changes of the threshold mirror (typ, 1.30 V: 17.5 mV
+with eight units, no trip with ten). Any path that holds the node near
+the knee also carries the threshold current without RF. At 1.75 V the
+trip lies about 14 mV above the 1.30 V one (typ), with h about 9 mV
+higher, and the cause was not found. At fast and 1.75 V in stress_held
+the depth passes 0.62 V by cycle 20, but the switch drives only after
+cycle 60, because h's average couples through xa's gate and compresses
+the replica's current. A stiffer xa, a smaller gate capacitor and a
+larger drive copy left the figure unchanged.
+
+9.9 Three recorded attempts
+---------------------------
+
+The table gives the three attempts with this regulator in the macro
+(commits 634c4ed, e84372a and 352487a on the regulator's branches), each
+from ``signoff sim`` of the named bench at the three corners without
+mismatch. Attempts 1 and 2 had the VSTORE input tied to VSS, and attempt
+3 took it from the shunt sense's detune output. "None" means that VSTORE
+moved by more than 20 mV over the last 300 cycles, so the bench printed
+no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - stress, typ / slow / fast (1.32 V)
+     - 1.573 V / none / none
+     - none / 1.450 V / none
+     - none / 1.445 V / 1.542 V
+   * - stress_held, typ, 1.75 / 1.80 / 3.0 V (1.32 V)
+     - 1.411 / 1.429 / 1.852 V
+     - 1.410 / 1.427 / 1.853 V
+     - 1.297 / 0.918 / 1.005 V
+   * - stress_held, worst of slow and fast
+     - not run
+     - not run
+     - 1.349 V (fast, 1.75 V)
+   * - regulator_step, typ, preset / from rest (1.32 V)
+     - 1.576 / 1.573 V
+     - 1.567 / 1.478 V
+     - 1.337 / 1.529 V
+   * - regulator_trip at 1.30 V, typ / slow / fast (20 to 45 mV)
+     - 29.2 mV / no trip / no trip
+     - 22.3 mV / no trip / no trip
+     - 23.0 / 10.2 / 29.2 mV
+   * - regulator_trip at 1.75 V, typ / slow / fast
+     - 17.3 / 13.9 / 20.2 mV
+     - 8.4 / -14.9 / 18.9 mV
+     - no trip at any corner
+   * - regulator_sense, typ / slow / fast (2 cycles)
+     - 3 / 38 / 1
+     - not run
+     - 20 / 23 / 17
+   * - load and sens at typ, match unchanged
+     - 12.44 and 4.20 uA
+     - 12.14 and 4.28 uA
+     - 12.72 and 4.61 uA
+   * - pd_leak, typ and fast (200 nA)
+     - 48.0 and 81.9 nA
+     - 57.4 and 95.2 nA
+     - 36.6 and 57.3 nA
+
+Without the regulator the same benches give 13.68 and 5.23 uA for load
+and sens at typ, 17.2 and 34.7 nA for pd_leak, and a stress figure of
+1.501 V at slow, with no figure at typ and fast, where the shunt alone
+leaves VSTORE falling by 58 and 27 mV over the last 300 cycles.
+
+9.10 Regulator kept out of the macro
+------------------------------------
+
+No attempt met regulator_trip, regulator_sense or regulator_step, and
+with the match unchanged each took 7 to 11 % from load and 12 to 20 %
+from sens at typ, against 2 % after a new match. The match was therefore
+not chosen again, and fanrect_limiter leaves the regulator out, as in
+note 3.16. The block (spice/fanrect_regulator.spice, attempt 3) and its
+two reduced-deck benches stay in the tree, and the trip and sense rows
+run on the block at the three corners without mismatch. The stress row
+stays open after three recorded attempts. The analysis of notes 9.7 and
+9.8 places the remaining work in the comparator: its threshold current
+must follow the load-point current 1.36 times from slow to fast within
+about 20 %, and it must act within the 60-cycle rise of the field, which
+an average comparison at a few nanoamperes of excess current does not.
