@@ -79,17 +79,22 @@ table gives each block and its content.
      - Two body-switched diodes (pass PMOS 32/0.3 um in 8 fingers), a
        1.54 pF pump and a 1.01 pF hold cap_cmim. Drawn.
    * - fanrect_rectifier
-     - Three stages in one orientation, with stage 3's middle node and
-       the six wells as ports. Drawn, 99.6 x 76.6 um.
+     - Three stages in one orientation, with stage 1's middle node (mid1)
+       and the six wells as ports. Drawn, 99.6 x 76.6 um.
    * - fanrect_wells
      - The well-to-substrate junctions of the six drawn wells, beside the
        core.
    * - fanrect_store
      - 20.2 pF of cap_cmim.
    * - fanrect_limiter
-     - Matched four-diode sense with a threshold-difference trip stage,
-       driving a 24/0.5 um sg13_hv shunt with 520 ohm source
-       degeneration.
+     - Matched four-diode sense with a threshold-difference trip stage
+       (2 um long pair and mirrors), driving a 24/0.5 um sg13_hv shunt
+       with 520 ohm source degeneration. The sense also gives an early
+       trip (detune) for the RF regulator's VSTORE input.
+   * - fanrect_regulator
+     - RF regulator on stage 1's forward drop, with 0.49 pF of cap_cmim
+       from RF to a pair of sg13_hv switches. Designed, not placed in
+       the macro (section 8).
    * - fanrect_pgood
      - PD header, 5 Mohm rhigh and rppd divider, current comparator with
        hysteresis and a falling-edge boost, NOR output, PD keeper and
@@ -162,11 +167,12 @@ resistor and capacitor corners that make each one worst.
 The table gives every row of the specification and of the project's
 own configuration, with its limit and the worst figure over the typ,
 slow and fast corners. Every figure comes from the clean-clone CI run of
-commit 6fb5077 (``make test``, which runs ``signoff run`` on both
+commit 01f1846 (``make test``, which runs ``signoff run`` on both
 configurations), with 30 fixed-seed mismatch samples a corner where a
 row asks for them. "Extracted" marks the drawn core after extraction,
 with the other blocks from their schematics. "Schematic" marks a block
-bench of the detector or the limiter alone.
+bench of the detector or the limiter alone, and "regulator block" the
+RF regulator's schematic on a reduced deck with the extracted stage.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +198,11 @@ bench of the detector or the limiter alone.
      - 1.315 to 1.470 V
      - 90 samples, schematic
      - met
+   * - pgood_rise_nominal
+     - 1.15 to 1.60 V
+     - 1.363 to 1.401 V
+     - three corners, schematic
+     - met
    * - pgood_fall
      - 0.80 to 1.20 V
      - 0.931 to 1.134 V
@@ -207,19 +218,19 @@ bench of the detector or the limiter alone.
      - 242 cycles
      - fast, extracted
      - met
-   * - stress (0 dBm, unloaded)
+   * - stress (0 dBm, unloaded, settled)
      - at most 1.32 V
-     - 1.542 V
-     - typ, extracted
+     - 1.501 V, no settled figure at typ and fast
+     - slow, extracted
      - missed
    * - pd_leak (1.5 V, 85 C)
      - at most 200 nA
-     - 34.7 nA
+     - 34.6 nA
      - fast, extracted
      - met
    * - iq (1.5 V, no RF)
      - at most 1000 nA
-     - 361 nA
+     - 363 nA
      - typ, extracted
      - met
    * - main_typ (120 kohm on VOUT)
@@ -234,13 +245,13 @@ bench of the detector or the limiter alone.
      - met
    * - startup
      - at most 4000 cycles
-     - 2864 cycles
+     - 2802 cycles
      - slow, extracted
      - met
    * - limiter_pm
      - at least 45 deg
-     - 53.5 deg
-     - fast, 10 uA, extracted
+     - 58.7 deg
+     - fast, 10 uA, schematic
      - met
    * - model_agreement
      - at most 10 %
@@ -284,23 +295,43 @@ bench of the detector or the limiter alone.
      - met
    * - clamp_leak (1.60 V)
      - at most 50 nA
-     - 578 uA
-     - slow, 1 of 90 samples, schematic
-     - missed
+     - 32.1 nA
+     - fast, 90 samples, schematic
+     - met
    * - clamp_level (0.5 mA)
      - 1.60 to 1.95 V
-     - 1.588 and 1.9505 V
-     - slow and fast, 2 of 90 samples, schematic
-     - missed
+     - 1.689 to 1.858 V
+     - 90 samples, schematic
+     - met
    * - overvolt (3.0 V, no RF)
      - at most 3.0 mA
-     - 2.48 mA
+     - 2.47 mA
      - fast, extracted
      - met
-   * - stress_held (3.0 V held, 0 dBm)
+   * - stage_drop2 (diode 1 less diode 2)
+     - at most 82 mV
+     - 77.3 mV
+     - slow, extracted stage
+     - met
+   * - stress_held (1.75, 1.80, 3.0 V held, 0 dBm)
      - at most 1.32 V
      - 1.901 V
-     - slow, extracted
+     - slow, 3.0 V, extracted
+     - missed
+   * - regulator_step (0 dBm restored or from rest)
+     - at most 1.32 V
+     - 1.671 V
+     - typ, from rest, extracted
+     - missed
+   * - regulator_trip (1.30 and 1.75 V)
+     - 20 to 45 mV
+     - 10.2 mV, no trip at 1.75 V
+     - slow, regulator block
+     - missed
+   * - regulator_sense
+     - at most 2 cycles
+     - 23 cycles
+     - slow, regulator block
      - missed
    * - core_load (core alone)
      - at least 10.8 uA
@@ -309,9 +340,9 @@ bench of the detector or the limiter alone.
      - met
 
 The typical corner gives 13.68 uA at the load point, 17.8 % of the
-available power, and 5.23 uA at the sensitivity point. Without mismatch
-the limiter clamps at 1.679 V (slow), 1.777 V (typ) and 1.863 V (fast)
-at 0.5 mA and draws 31.2 nA or less at 1.60 V. The core passes the kit's
+available power, and 5.23 uA at the sensitivity point. Over the corners
+and 30 mismatch samples a corner the limiter clamps at 1.689 to 1.858 V
+at 0.5 mA and draws 32.1 nA or less at 1.60 V. The core passes the kit's
 DRC with zero errors and LVS in the same run, and the three planted
 faults (PGOOD tap, selector gate, well contact) are caught.
 
@@ -322,8 +353,10 @@ The curves below come from ``make plots``, which runs the harvest and
 stress benches on the extracted core at three corners and draws the
 model's lines beside them (fanrect/plots.py). The committed plots were
 drawn from the same sweeps run by ``signoff sim`` at commit 10361b9,
-before the make target existed. The harvest, stress and rectifier
-netlists have not changed since.
+before the make target existed. The harvest and rectifier netlists have
+not changed since. The stress bench now runs 2400 cycles and the limiter
+has the long-pair sense, and the device-voltage curve was not drawn
+again, because the RF regulator that it would show is not placed.
 
 .. figure:: pce.png
    :width: 70 %
@@ -445,20 +478,27 @@ the best L_P by 1 nH.
 ===============================
 
 Above about -5 dBm the voltage across the rectifier's devices is set by
-the RF peak and the forward drop of the pass devices, which reaches 0.85
-to 0.93 V at the 0 dBm peak current. The limiter bounds VSTORE at its
-clamp level (1.68 to 1.86 V at 0.5 mA over the corners), but a
-storage-node clamp cannot bound the device voltage during the climb at
-0 dBm. The stress row (at most 1.32 V) is therefore missed: 1.483 V at
-slow, 1.542 V at typ and 1.535 V at fast, and 1.80 to 1.90 V with VSTORE
-held at 3.0 V by an external store (stress_held). With 200 pF of
-external storage the store climbs more slowly, the limiter's overshoot
-is gone, and the figure is still 1.464 to 1.474 V over the corners
-(``make stress-store``, doc/records/stress_store.rst, 6000 cycles, in
-which the store at slow ends at 1.54 V, below its clamp). An RF regulator that
-detunes the match from stage 3's output diode met the row on the
-schematic, but its set-point servo was too slow for a cold start, and it
-is not in the macro (section 10). The integrator must keep the
+the RF peak and the forward drop of the pass devices. Stage 1's pass
+device drops 0.72 to 0.85 V at the 0 dBm peak current (regulator_step
+bench before the drop, fast to slow), and stage 3's output diode runs
+higher. The limiter bounds VSTORE at its
+clamp level, but a storage-node clamp cannot bound the device voltage
+during the climb at 0 dBm, and the stress row (at most 1.32 V over a
+settled 2400-cycle run) is missed. At slow the figure is 1.501 V. At typ
+and fast the store overshoots to 2.46 and 2.63 V and is still falling
+at the end of the run, so no figure is given. With VSTORE held by an
+external store at 1.75, 1.80 and 3.0 V (stress_held) the figure is 1.35
+to 1.90 V, and a field dropped to -20 dBm for 2 us and restored
+(regulator_step) gives 1.49 to 1.67 V.
+
+An RF regulator that watches stage 1's forward drop through a replica of
+its pass device and detunes the match through 0.49 pF of cap_cmim is
+designed (spice/fanrect_regulator.spice). Placed in the macro on a
+scratch branch, its third form held stress_held at 0.82 to 1.30 V at
+every corner and level but fast at 1.75 V (1.349 V), but it missed its
+trip window and its sense speed, did not settle the stress run at typ,
+and took 7 % of the load current at typ with the match unchanged. It is
+therefore not placed (section 11). The integrator must keep the
 available power at or below about -5 dBm, where the largest device
 voltage stays under 1.32 V at every corner (figure above), until the
 regulator is in place.
@@ -478,10 +518,10 @@ the extracted stage at each corner, and the L-match as a scikit-rf
 network with Q = 30. Its current at 1.30 V and -10 dBm lies within
 3.5 % of the extracted core's at every corner (row
 model_agreement, at most 10 %). The model carries the rest of the macro
-as its idle current and the limiter's DC curve. On a fast VSTORE ramp
-the limiter draws several microamperes through its feed-forward path,
-so the model's start-up from rest reads about 30 % short at slow. The
-README gives the fits.
+as its idle current and the limiter's DC curve. Its start-up from rest
+reads about 30 % short at slow. The limiter's draw on a fast VSTORE ramp
+is now at its capacitive floor, and the rest of the gap was not traced.
+The README gives the fits.
 
 10 Layout
 =========
@@ -513,22 +553,28 @@ prints them.
    * - Item
      - State
    * - stress
-     - Missed. 1.483 V (slow), 1.542 V (typ) and 1.535 V (fast) against
-       at most 1.32 V at 0 dBm (section 8). Three forms of an RF
-       regulator were recorded, and none is in the macro.
+     - Missed. 1.501 V at slow against at most 1.32 V at 0 dBm over a
+       settled 2400-cycle run, and no settled figure at typ and fast
+       (section 8). Three forms of the RF regulator on stage 1's forward
+       drop were recorded, and none is placed.
    * - stress_held
-     - Missed. 1.80 to 1.90 V with VSTORE held at 3.0 V and 0 dBm.
-   * - clamp_leak, clamp_level
-     - Missed under mismatch. The limiter's trip spreads with a sigma of
-       about 51 mV, so some slow samples clamp below 1.60 V and draw up
-       to 0.58 mA there. A larger trip pair meets both rows but raises
-       the stress figure.
+     - Missed. 1.35 to 1.90 V with VSTORE held at 1.75, 1.80 and 3.0 V
+       and 0 dBm.
+   * - regulator_step
+     - Missed. 1.49 to 1.67 V as a 0 dBm field returns after 2 us at
+       -20 dBm, or comes up on empty nodes.
+   * - regulator_trip, regulator_sense
+     - Missed on the regulator block. The trip lies 10 to 29 mV above
+       the load-point depth at 1.30 V against 20 to 45 mV and is not
+       reached at 1.75 V, and the held value takes 17 to 23 RF cycles
+       against 2.
    * - RF regulator
-     - Not in the macro, with its rows regulator_step and
-       regulator_setpoint.
+     - Designed, not placed in the macro. Its 30-sample trip runs, its
+       crossings and the match chosen with it in place are not built.
    * - Shunt sense form
      - The limiter senses VSTORE with a matched four-diode divider,
        not with a diode stack into rhigh as the specification describes.
+       The divider form meets both clamp rows in mismatch.
    * - Well undershoot
      - A full-amplitude 0 dBm start on empty nodes pulls each stage's
        first well about 0.18 V below the substrate.

@@ -196,7 +196,8 @@ runs of commits 62b748d and 6fb5077, as each line names.
        costs (8.5 %), so the fault is held to main: caught at 1.2775 V
        (slow) in the CI run of commit 6fb5077, DRC and LVS of the patched
        core clean. The model's fitted I_s falls by 63 % (typ), while its
-       per-stage loss moves by 2 % (design failures 7.1).
+       per-stage loss moves by 2 % (design failures 7.1). The fault
+       is now aimed at stage_drop2 (R23).
    * - R13
      - Benches below the top level lose the well junctions, and the
        stage reads about 8 % high.
@@ -206,6 +207,131 @@ runs of commits 62b748d and 6fb5077, as each line names.
      - make wells in the CI run of commit 6fb5077: 6 wells with one
        junction each in every harvest run, 2 in each model stage fit, 6
        in each model core run, 8 in the stage run.
+
+1.2 Third review
+----------------
+
+The third review read the landed macro (clean clone of commit 8bca93b)
+and the regulator's new form. The table numbers its findings R14 to R23.
+Results come from the runs that each line names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 27 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R14
+     - The first regulator, on stage 3's output diode with a floating
+       set point from nanoampere strings, stopped the -10 dBm start at
+       0.93 V and drew 2.8 uA at 1.5 V with no RF.
+     - critical
+     - fanrect_regulator watches stage 1's input diode (port mid1)
+       against a replica of its pass device that conducts only in the
+       dip, with a bias that runs only while RF is present.
+     - Not met. Three attempts with this regulator (design failures 9.9) were
+       simulated in the macro and none met regulator_trip,
+       regulator_sense or regulator_step, so it is not placed (9.10).
+       Startup at slow took 3213 and 3232 cycles with attempts 1 and 2,
+       with no false edges. stress open, listed.
+   * - R15
+     - An 800-cycle stress run ends before the store settles under a
+       regulator, and reads up to 0.12 V low.
+     - major
+     - The stress bench runs 2400 cycles and prints vmax_v only if
+       VSTORE moved less than 20 mV over the last 300.
+     - The 2400-cycle stress bench without the regulator: 1.501 V at slow;
+       no figure at typ and fast, where VSTORE fell by 58 and 27 mV over
+       the last 300 cycles (CI run of section 4). Row open, listed.
+   * - R16
+     - A peak sense with a 1 ns attack misses the dip and left 1.414 V
+       at slow in the ideal form.
+     - major
+     - The replica is driven by the dip's own charge, and the held
+       node recovers between dips.
+     - regulator_sense on the block: 20, 23 and 17 cycles (typ, slow,
+       fast) against 2. Open, listed (9.8).
+   * - R17
+     - The match holds the load row only at its centre (5 % on L_P
+       loses the row at slow).
+     - major
+     - The match is chosen for the worst load over slow, typ and fast
+       at 902, 915 and 928 MHz (make match), and make tolerance runs
+       both elements 2 % and 5 % off at slow.
+     - make match kept C_S = 0.39 pF and L_P = 51 nH, worst 11.26 uA at
+       slow and 928 MHz. make tolerance at slow: load and sens hold with
+       either element 2 % off and with C_S 5 % off; L_P 5 % off gives
+       10.04 and 10.20 uA (design failures 8.1). Extracted core.
+   * - R18
+     - The regulator's off state loads RF and detunes the match.
+     - major
+     - x is lifted towards VSTORE so that the switch drains never
+       conduct, and the match is chosen again with the regulator in
+       place.
+     - x is lifted towards VSTORE by xhx. With the match
+       unchanged the off state took 7.0 % of load and 11.8 % of sens
+       at typ (attempt 3), and the match was not chosen again because
+       the regulator is not placed. Open, listed under regulator.
+   * - R19
+     - The settled VSTORE still sets the stress figure when the shunt
+       sinks the regulated current at up to 1.85 V.
+     - critical
+     - The shunt sense drives the regulator's own VSTORE switch
+       (detune), which starts below the shunt's onset in every sample.
+     - The detune output trips 31.7 to 47.9 mV below the shunt's onset
+       in the 30-sample clamp runs, never below 1.654 V (design
+       failures 3.18). With attempt 3 in the macro, stress_held gave
+       0.818 to 1.297 V at every corner and level but fast at 1.75 V
+       (1.349 V). Without the regulator stress_held is open, listed.
+   * - R20
+     - A threshold 70 mV above the load-point depth fails stress at slow.
+     - critical
+     - The threshold window is 20 to 45 mV over corners, temperature,
+       mismatch and VSTORE.
+     - regulator_trip on the block without mismatch: 23.0, 10.2 and
+       29.2 mV at 1.30 V (typ, slow, fast), no trip at 1.75 V. Open,
+       listed. The 30-sample runs are not built.
+   * - R21
+     - A p+ or n+ diffusion or a thin gate on mid1 or x can conduct or
+       see more than 1.32 V.
+     - critical
+     - The replica's well is switched to its higher terminal by two
+       selectors, nothing on x is thin-oxide, and the stress include
+       takes every terminal pair on mid1 and x.
+     - In the schematic the replica's well is switched by xsa and xsb,
+       and x carries only sg13_hv devices. The terminal pairs of the
+       regulator's devices were not measured, because it is not placed.
+       benches/device_stress.spice takes all 18 diode pairs and has a
+       place for the regulator's pairs (mid1-h, mid1-nr, h-nr), to be
+       filled when it is placed.
+   * - R22
+     - A DC replica at the pass device's density draws about 1 uA and
+       breaks iq and pd_leak.
+     - major
+     - The replica conducts only in the dip and its reference runs only
+       while RF is present.
+     - Attempt 3's standing reference draws 10.7 to 25.3 nA from 1.0 to
+       3.0 V over the corners (regulator alone). iq and pd_leak in the
+       CI run of section 4 are without the regulator.
+   * - R23
+     - CI took 33 minutes, the selector fault had no short row, and a
+       step from rest ran past the end of its run.
+     - major
+     - stage_drop2 on the stage bench for the selector fault, the trip
+       row on a reduced deck, the step from a settled preset with the
+       start from rest as its own run.
+     - The faults group ran in under a minute in the CI run of section 4:
+       selector caught on stage_drop2 (88.2 mV against at most 82 mV,
+       77.3 mV clean), PGOOD tap on pgood_rise_nominal. regulator_step
+       runs 2 x 3 runs. CI time in section 4.
+
+Two further points were noted and not counted. The limiter_loop .ac run
+sees the shunt's loop alone, and the regulator_step bench covers the path
+through the detuning. The core's sense port was renamed to mid1 in the
+same commit as every deck that named it (commit 82b075a).
 
 2 Stage bench
 =============
@@ -301,5 +427,10 @@ The results in section 1 come from these runs, all on the schematic:
 - The stage bench (`make stage`) at the three corners, and the
   detector's DC sweeps at the crossings ss and ff at both temperature
   ends, sf and fs, in the detector's own scratch decks.
+
+The third review's results (section 1.2) come from the clean-clone CI
+run of commit 01f1846 (17 minutes on 8 cores), from the ``signoff sim`` runs that
+doc/design_failures.rst names in sections 3.18 to 3.22, 8 and 9, and from
+doc/records/match.rst and doc/records/tolerance.rst.
 
 The crossings of the other blocks and the extracted core were not run.

@@ -39,7 +39,7 @@ The macro's pins are listed below. Logic levels of PD and PGOOD are referred to 
 | PGOOD  | output    | High from the rising threshold down to the falling threshold, held low while the divider carries no current, and forced low by PD. |
 | VSS    | ground    | Substrate and return. |
 
-The limiter clamps VSTORE at 1.68 V (slow), 1.78 V (typ) and 1.86 V (fast) at 0.5 mA (clamp bench without mismatch, CI run of section 3, limiter schematic). Above the clamp its current grows about
+The limiter clamps VSTORE at 1.69 to 1.86 V at 0.5 mA over the corners and 30 mismatch samples a corner, and draws 32.1 nA or less at 1.60 V (clamp bench, CI run of section 3, limiter schematic). Above the clamp its current grows about
 linearly, set by 520 ohm in the shunt's source, to 2.1 to 2.5 mA at 3.0 V without RF. An
 external store charged above the clamp is therefore drained to the clamp level.
 
@@ -54,7 +54,8 @@ Every block is one hand-written ngspice subcircuit in `spice/`, and the top leve
 | fanrect_rectifier | spice/fanrect_rectifier.spice | Three stages in series, the first from VSS, with stage 1's middle node (mid1) and the six wells as ports. Drawn, 99.6 x 76.6 um. |
 | fanrect_stage_wells, fanrect_wells | spice/fanrect_stage_wells.spice, spice/fanrect_wells.spice | The well-to-substrate junctions of the drawn wells (11.95 x 4.62 um each), beside a stage or the core. |
 | fanrect_store | spice/fanrect_store.spice | 20.2 pF of cap_cmim in eight units. |
-| fanrect_limiter | spice/fanrect_limiter.spice | fanrect_shunt_sense (trip at VSTORE / 4 equal to the gate-voltage difference of an hv and an lv NMOS) driving fanrect_shunt (24/0.5 um hv shunt with 520 ohm source degeneration). |
+| fanrect_limiter | spice/fanrect_limiter.spice | fanrect_shunt_sense (trip at VSTORE / 4 equal to the gate-voltage difference of a 3/2 um hv and a 2/2 um lv NMOS, 2 um long mirrors) driving fanrect_shunt (24/0.5 um hv shunt with 520 ohm source degeneration). The sense also gives detune, an early trip 32 to 48 mV below the shunt's for the RF regulator's VSTORE input. |
+| fanrect_regulator | spice/fanrect_regulator.spice | RF regulator on stage 1's forward drop: a 0.6/0.3 um replica of the pass device into mid1, a beta-multiplier threshold, and 0.49 pF of cap_cmim from RF to a pair of hv switches. Not placed in fanrect_limiter, because it misses its own rows (section 3). |
 | fanrect_pgood | spice/fanrect_pgood.spice | PD header, 5 Mohm rhigh and rppd divider with speed-up caps and a diode-connected hv NMOS foot, current comparator with hysteresis and a falling-edge boost, NOR output, PD keeper and bleed. |
 | fanrect_switch | spice/fanrect_switch.spice | hv PD inverter and NAND driving a 40/0.45 um hv PMOS pass switch. |
 
@@ -64,33 +65,34 @@ at the typical corner, -10 dBm and 1.30 V.
 
 The layout script writes `build/gds/`, and `doc/rectifier_layout.png` shows the core. The
 project's own rule script `layout/rules.py` measures LU.b and the wide-metal spacing rules on it.
-The RF regulator that the stress row needs is not in the macro yet (section 3).
+The RF regulator that the stress row needs is designed but not placed in the macro (section 3).
 
 ## 3 Results
 
 The table gives each row with its limit and the worst figure over the corners. Every figure
-comes from the clean-clone CI run of commit 6fb5077 (`signoff run` on both configurations, the
+comes from the clean-clone CI run of commit 01f1846 (`signoff run` on both configurations, the
 typical, slow and fast corners, with 30 fixed-seed mismatch samples a corner where a row asks for
 them). The load, sens, pce, model_agreement and core_load figures and every whole-macro bench use
 the extracted core. The PGOOD rows, the clamp rows, overvolt and the limiter loop simulate the
-detector and the limiter from their schematics. The model_agreement figure compares the model
-with the extracted core.
+detector and the limiter from their schematics. The regulator rows run the regulator block from
+its schematic on reduced decks with the extracted stage, because it is not placed in the macro.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
 | load | at least 10.8 uA | 11.85 uA | slow, extracted | met |
 | sens | at least 1.0 uA | 3.71 uA | slow, extracted | met |
 | pgood_rise | 1.15 to 1.60 V | 1.315 to 1.470 V | 90 runs, schematic | met |
+| pgood_rise_nominal | 1.15 to 1.60 V | 1.363 to 1.401 V | 3 runs, schematic | met |
 | pgood_fall | 0.80 to 1.20 V | 0.931 to 1.134 V | 90 runs, schematic | met |
 | pgood_hyst | at least 150 mV | 305 mV | 90 runs, schematic | met |
 | wake | at most 500 cycles | 242 cycles | fast, extracted | met |
-| stress | at most 1.32 V | 1.542 V | typ, extracted | open |
-| pd_leak | at most 200 nA | 34.7 nA | fast, 85 C | met |
-| iq | at most 1000 nA | 361 nA | typ | met |
+| stress | at most 1.32 V | 1.501 V at slow, no settled figure at typ and fast | extracted | open |
+| pd_leak | at most 200 nA | 34.6 nA | fast, 85 C | met |
+| iq | at most 1000 nA | 363 nA | typ | met |
 | main_typ | at least 1.30 V | 1.466 V | typ, extracted | met |
 | main | at least 1.30 V | 1.345 V | slow, extracted | met |
-| startup | at most 4000 cycles | 2864 cycles | slow, extracted | met |
-| limiter_pm | at least 45 deg | 53.5 deg | fast, 10 uA | met |
+| startup | at most 4000 cycles | 2802 cycles | slow, extracted | met |
+| limiter_pm | at least 45 deg | 58.7 deg | fast, 10 uA | met |
 | model_agreement | at most 10 % | 3.50 % | fast, model against extracted | met |
 | pce (stretch) | at least 30 % | 17.8 % | typ, extracted | missed |
 | mc_sens (stretch) | at least 0.95 | 0 of 100 | slow, -20 C, extracted | missed |
@@ -99,29 +101,31 @@ with the extracted core.
 | pd_release | at most 5 us | 1.28 us | slow | met |
 | collapse | 0.80 to 1.20 V | 0.936 V | fast, extracted | met |
 | collapse_open, collapse_edges | switch open, 0 edges | open, 0 | every corner | met |
-| clamp_leak | at most 50 nA | 578 uA | slow, 1 of 90 runs, schematic | open |
-| clamp_level | 1.60 to 1.95 V | 1.588 and 1.9505 V | slow and fast, 2 of 90 runs, schematic | open |
-| overvolt | at most 3.0 mA | 2.48 mA | fast | met |
-| stress_held | at most 1.32 V | 1.901 V | slow, extracted | open |
+| clamp_leak | at most 50 nA | 32.1 nA | fast, 90 runs, schematic | met |
+| clamp_level | 1.60 to 1.95 V | 1.689 to 1.858 V | 90 runs, schematic | met |
+| overvolt | at most 3.0 mA | 2.47 mA | fast | met |
+| stage_drop2 | at most 82 mV | 77.3 mV | slow, extracted stage | met |
+| stress_held | at most 1.32 V | 1.901 V (1.353 V at best) | slow, 3.0 V held, extracted | open |
+| regulator_step | at most 1.32 V | 1.671 V | typ, from rest, extracted | open |
+| regulator_trip | 20 to 45 mV | 10.2 mV at 1.30 V, no trip at 1.75 V | slow, regulator block | open |
+| regulator_sense | at most 2 cycles | 23 cycles | slow, regulator block | open |
 | core_load (rectifier.toml) | at least 10.8 uA | 12.04 uA | slow, extracted | met |
 
 The typical corner gives 13.68 uA at the load point (17.8 % from the available power) and
 5.23 uA at the sensitivity point. At the band edges the slow load current is 11.35 uA (902 MHz)
-and 11.26 uA (928 MHz). At slow, load and sens hold with either match element 2 % off, and with
-C_S 5 % off (10.95 uA when high), while L_P 5 % off loses the load row (10.04 uA low, 10.20 uA
-high) (doc/records/tolerance.rst). The stress row is open because the pass devices drop
-0.85 to 0.93 V at the 0 dBm peak current, so a diode sees more than 1.32 V before any
-storage-node clamp that the sensitivity row allows. An RF regulator met it on the schematic but
-stopped the cold start, and is not in the macro (doc/design_failures.rst, 3.14 to 3.16). The
-clamp rows are met without mismatch (1.679 to 1.863 V, 31.2 nA or less) and missed with it,
-because the limiter's trip spreads with a sigma of about 51 mV (3.17 there). The three planted
-faults are caught: the PGOOD tap by pgood_rise, the selector slip by main (1.2775 V at slow),
-and the missing well contact by LVS of the core. Both simulated faults are now held to short
-rows. The selector slip puts diode 2's peak drop 88.2 mV below diode 1's on stage_drop2 at
-slow, against at most 82 mV (77.3 mV clean, extracted stage). The PGOOD tap gives 0.999 to
-1.059 V on pgood_rise_nominal against 1.15 to 1.60 V (1.363 to 1.401 V clean, schematic). The
-faulted figures come from the faults' own runs in `signoff run --only faults`, and the clean
-ones from `signoff sim`.
+and 11.26 uA (928 MHz) (doc/records/match.rst). At slow, load and sens hold with either match
+element 2 % off, and with C_S 5 % off (10.95 uA when high), while L_P 5 % off loses the load row
+(10.04 uA low, 10.20 uA high) (doc/records/tolerance.rst). The long-pair shunt sense meets both
+clamp rows in every mismatch sample, and its detune output trips 31.7 to 47.9 mV below the
+shunt's onset in every sample (doc/design_failures.rst, 3.18). The stress row stays open. The
+pass devices drop 0.72 to 0.85 V at the 0 dBm peak current, so a diode sees more than 1.32 V
+before any storage-node clamp that the sensitivity row allows, and the shunt alone leaves VSTORE
+falling at the end of the 2400-cycle run at typ and fast. Three recorded attempts at the RF
+regulator on stage 1's forward drop missed its own rows, and it is not placed (9.9 and 9.10
+there). The three planted faults are caught: the selector slip by stage_drop2 (88.2 mV against
+at most 82 mV at slow), the PGOOD tap by pgood_rise_nominal (0.999 to 1.059 V against 1.15 to
+1.60 V), both in the faults group of the same CI run, and the missing well contact by LVS of the
+core.
 
 Open rows and parts not yet built are listed, with their best figure and reason, in
 `signoff/pending`, which every run prints. The datasheet, `doc/datasheet.rst`, gives the
@@ -136,9 +140,9 @@ also takes the drawn core through DRC, LVS and extraction. Only a run whose
 last line is SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the
 last line is SIGNOFF OPEN.
 
-The clean-clone `.ci/run` of commit 6fb5077 took 31.7 minutes on 8 cores, above the aim of 30
-minutes. Its spec group took 18.2 minutes and its faults group 10.5 minutes, most of that in
-the three 7000-cycle main runs that catch the selector fault.
+The clean-clone `.ci/run` of commit 01f1846 took 17 minutes on 8 cores. Its fanrect spec group
+took 16.6 minutes (999 s) and its faults group 20 s, and the unit tests, the layout build and
+the rectifier configuration took the rest (rectifier DRC 6 s, spec 13 s, faults 3 s).
 
 ## 5 Set-up
 
@@ -228,15 +232,16 @@ gives 13.56, 11.82 and 15.71 uA into the store at -10 dBm and 1.30 V (typ, slow,
 against 5.23 and 3.71 uA, and 17.6 % PCE at typ against 17.8 %. From rest at -10 dBm it holds
 VOUT at 1.484, 1.367 and 1.618 V (main bench 1.466 V at typ and 1.345 V at slow). The wake-up is
 the weakest part. The model raises PGOOD after 1738, 1982 and 1489 cycles (typ, slow, fast), and
-the startup bench took 2864 cycles at slow in the CI run of section 3. The core bench at slow gave 16.55 and 14.60 uA at
+the startup bench took 2802 cycles at slow in the CI run of section 3. The core bench at slow gave 16.55 and 14.60 uA at
 0.6 and 0.9 V, against the model's 16.19 and 14.39 uA. The gap lies in the rest of the macro,
-which the model carries only as its idle current. On a VSTORE ramp at the start's rate the
-limiter alone drew 4.7 uA near 1.2 V at slow (doc/design_failures.rst, 6.4), so the model's
-start-up time reads about 30 % short at slow.
+which the model carries only as its idle current, so the model's start-up time reads about 30 %
+short at slow. The limiter's draw on a VSTORE ramp at the start's rate, once 4.7 uA near 1.2 V at
+slow, is now at its capacitive floor (0.31 uA, doc/design_failures.rst, 3.21), and the rest of
+the gap was not traced (6.5 there).
 
 ## 7 Records
 
-Five make targets run a fixed set of simulations and write a generated record under
+Six make targets run a fixed set of simulations and write a generated record under
 `doc/records/`, one file for each target. A record holds the exact commands, the commit of
 the tree that was run (marked when the tree had uncommitted changes), the date, and the full
 output and exit status of every command, failures included. A failing command does not stop
@@ -253,7 +258,9 @@ The targets are listed below.
 | `make tolerance` | doc/records/tolerance.rst | the load and sens points at slow with one match element at a time 2 % and 5 % low and high, each network in a copy of the tracked files |
 | `make match` | doc/records/match.rst | the search for the match whose lowest load current over typ, slow and fast at 902, 915 and 928 MHz is highest, in copies of the tracked files |
 
-`JOBS` (default 2) sets how many simulations run at once. The committed mc record was made with
+`JOBS` (default 2) sets how many simulations run at once. The mc, stress-store, match and
+tolerance records were made before the long-pair shunt sense of commit 94a541c and were not made
+again. The committed mc record was made with
 `STAGE_SAMPLES=10`, because one stage sample takes about two minutes on one thread.
 
 `make plots` runs the harvest and stress sweeps on the extracted core at three corners and draws
