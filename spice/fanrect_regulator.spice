@@ -27,7 +27,7 @@ xp1   c      c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u          $ unit o
 xp2   g0     c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u
 xn1   g0     g0     vss     vss     sg13_hv_nmos  w=0.5u  l=8u          $ long for matching, also biases xa
 xn2   c      g0     r       vss     sg13_hv_nmos  w=1u    l=8u   ng=2   $ twice xn1
-xres  r      vss    vss     rppd    w=0.5u  l=6600u                     $ about 3 Mohm
+xres  r      vss    vss     rppd    w=0.5u  l=7260u                     $ about 3.3 Mohm, holds the standing current to 25 nA at ff 85 C
 
 * start-up
 * The loop also has a state with no current, which the operating point
@@ -43,31 +43,41 @@ xck   c      vss    cap_cmim  w=10u  l=10u                            $ 150 fF, 
 * replica and comparator
 *----------------------------------------------------------------------
 * xr is the pass device of stage 1 at 1/53 of its width, drawing from h
-* into mid1 in the dip. xa holds h near VSS and passes the replica's
-* charge from o. o falls once the replica's average passes the current
-* of xp3, which sets the threshold. Without RF o rises to VSTORE and
-* xp3 carries nothing, so the threshold current is not a standing one.
-* The replica's well follows the pass device's.
+* into mid1 in the dip, and its well follows the pass device's. xa
+* passes the replica's average current from o, and o falls once that
+* passes xp3. Without RF o rises to VSTORE and xp3 carries nothing.
 xr    mid1   mid1   h       nr      sg13_lv_pmos  w=0.6u  l=0.3u        $ same length as the pass device, 5 mV mismatch sigma
 xsa   h      mid1   nr      nr      sg13_lv_pmos  w=0.15u l=0.5u        $ well to h in the dip
 xsb   mid1   h      nr      nr      sg13_lv_pmos  w=0.15u l=0.5u        $ well to mid1 above h
-xch   h      vss    cap_cmim  w=4.5u l=4.5u                           $ 30 fF, holds h between dips
-xcg   g0     vss    cap_cmim  w=6u   l=6u                             $ 55 fF, keeps h's ripple out of the reference
+xch   h      vss    cap_cmim  w=1.5u l=1.5u                           $ 3.4 fF, h recovers within the cycle
+xcg   g0     vss    cap_cmim  w=20u  l=20u                            $ 0.6 pF, keeps h's ripple out of the reference
 
-xa    m      g0     h       vss     sg13_hv_nmos  w=2u    l=8u   ng=4   $ four times xn1, h sits 50 to 90 mV below VSS at the threshold
-xac   o      g0     m       vss     sg13_hv_nmos  w=4u    l=0.5u        $ self-cascode, keeps xa's drain near 0.1 V over VSTORE
-xp3   o      c      vstore  vstore  sg13_hv_pmos  w=4.5u  l=2u   ng=9   $ nine units of xp1, sets the threshold
+* xa's length sets how the threshold moves over corners. At 8 um its
+* channel also settled over tens of cycles, and at 1 um fast tripped
+* 26 mV above slow, at 0.5 um 40 mV below.
+xa    o      g0     h       vss     sg13_hv_nmos  w=1.4u  l=0.7u   ng=4 $ slow, typ and fast trip within 10 mV of each other
+xp3   o      c      vstore  vstore  sg13_hv_pmos  w=9.5u  l=2u   ng=19  $ nineteen units of xp1, sets the threshold
+
+* comparator clamp
+* Below the threshold xcf takes xp3's surplus into h, so o stays near
+* xpl's knee instead of rising to VSTORE. The stack xb1, xb2 sets the
+* clamp a diode drop under the knee, and xab biases it from the
+* replica's own current, so the clamp draws nothing without RF.
+xab   vb     g0     h       vss     sg13_hv_nmos  w=0.15u l=2u          $ about a thirtieth of xa
+xb1   vm     vm     vstore  vstore  sg13_hv_pmos  w=0.3u  l=0.45u       $ copy of xpl
+xb2   vb     vb     vm      vm      sg13_hv_pmos  w=0.3u  l=0.45u       $ copy of xcf
+xcf   h      vb     o       o       sg13_hv_pmos  w=0.3u  l=0.45u
 
 *----------------------------------------------------------------------
 * switch drive
 *----------------------------------------------------------------------
 * The excess of the replica over xp3 flows in xpl, and xo copies it
-* sixteen times into act. xad turns it back into a gate voltage, so the
-* drive is proportional. Without RF xo is off and xsk carries nothing.
+* sixteen times into act. xad is a fortieth of the switch at its
+* length, so the switch mirrors xad and the drive is proportional.
 xpl   o      o      vstore  vstore  sg13_hv_pmos  w=0.3u  l=0.45u
 xo    act    o      vstore  vstore  sg13_hv_pmos  w=4.8u  l=0.45u
-xad   act    act    vss     vss     sg13_hv_nmos  w=0.15u l=16u
-xsk   act    g0     vss     vss     sg13_hv_nmos  w=0.5u  l=8u          $ sinks one reference current, holds act at VSS against the switch's drain overlap
+xad   act    act    vss     vss     sg13_hv_nmos  w=0.5u  l=0.45u
+xsk   act    g0     vss     vss     sg13_hv_nmos  w=0.5u  l=8u   ng=2   $ sinks about one reference current, holds act at VSS against the switch's drain overlap
 xca   act    vss    cap_cmim  w=5u   l=5u                             $ 40 fF against the switch's drain overlap
 
 .ends fanrect_regulator
