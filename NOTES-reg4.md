@@ -59,7 +59,10 @@ rf, mid1 and detune at VSS. It is given in the following table, against
 
 A scratch copy of the trip bench at ss, -20 C and VSTORE = 1.0 V gave a
 trip of 17.1 mV with the switch copy at 33 nA at the load point, so the
-regulator is in control at 1.0 V. There the stack xb1, xb2 has no
+regulator is in control at 1.0 V. In scratch copies of the trip bench at 1.75 V the
+largest voltage across xr was 0.96 V (slow) and across its well switches
+0.93 V, within the 1.32 V allowed for lv devices on mid1. Stress levels
+of RF were not checked. There the stack xb1, xb2 has no
 headroom, vb falls to VSS and o slews for about 150 cycles before the
 drive starts.
 
