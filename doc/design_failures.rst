@@ -1263,11 +1263,58 @@ No attempt met regulator_trip, regulator_sense or regulator_step, and
 with the match unchanged each took 7 to 11 % from load and 12 to 20 %
 from sens at typ, against 2 % after a new match. The match was therefore
 not chosen again, and fanrect_limiter leaves the regulator out, as in
-note 3.16. The block (spice/fanrect_regulator.spice, attempt 3) and its
-two reduced-deck benches stay in the tree, and the trip and sense rows
-run on the block at the three corners without mismatch. The stress row
+note 3.16. The block and its two reduced-deck benches stay in the tree,
+and the trip and sense rows run on the block at the three corners
+without mismatch. The stress row
 stays open after three recorded attempts. The analysis of notes 9.7 and
 9.8 places the remaining work in the comparator: its threshold current
 must follow the load-point current 1.36 times from slow to fast within
 about 20 %, and it must act within the 60-cycle rise of the field, which
 an average comparison at a few nanoamperes of excess current does not.
+
+9.11 Fourth attempt on the block rows
+-------------------------------------
+
+Once the three attempts were recorded, the block alone was taken up
+again on its two rows. Attempt 3's threshold lay below the load point:
+with the comparator node o held at VSTORE - 0.5 V, the replica carried
+120, 105 and 152 nA at the load point (typ, slow, fast, 1.30 V) while
+the nine-unit threshold source carried 64.5, 49.9 and 88.3 nA, so the
+recorded trips were only the time that o took to slew to the drive
+diode's knee, and nothing tripped at 1.75 V. The fourth attempt clamps o
+near the knee whenever the replica runs below the threshold (xcf, with
+its gate on a two-PMOS stack biased from the replica's own current, so
+that it draws nothing without RF), takes 19 units of threshold current,
+and shortens xa from 2/8 um behind a cascode to 1.4/0.7 um. xa's length
+sets the corner tracking, because the beta multiplier rises 1.77 times
+from slow to fast where the replica's current rises 1.34 times. The
+trips at 1.30 V (typ, slow, fast) were 14.0, 1.4 and 27.4 mV with xa at
+2/1 um, 25.1, 16.0 and 34.6 mV at 1.6/0.8 um, 30.4, 25.9 and 35.5 mV at
+1.4/0.7 um, and 31.3 mV, no trip and 10.8 mV at 1/0.5 um. With xcf
+returned to VSS, leakage pulled its gate low and the block drew 33.7 nA
+at ff, 85 C and 1.5 V. Into h and with 10 % more rppd it draws 24.5 nA
+there and 9.6 to 14.7 nA at slow and typ from 1.0 to 3.0 V (scratch DC
+deck of the block).
+
+With the final sizes regulator_trip gives 27.1, 22.8 and 32.1 mV at
+1.30 V and 35.9, 31.6 and 42.3 mV at 1.75 V (typ, slow, fast, without
+mismatch), inside the 20 to 45 mV window. A scratch copy at ss, -20 C
+and VSTORE = 1.0 V tripped at 17.1 mV after the comparator node slewed
+for about 150 cycles, because the clamp stack has no headroom there. In
+30 mismatch samples at 1.30 V (``signoff sim signoff/fanrect.toml
+regulator_trip --corner typ,slow,fast --samples 30 -j 5``) the same 11
+samples at every corner did not trip within the 3 dB ramp, and the rest
+spread from 9.9 to 34.3 mV (typ), 4.3 to 28.5 mV (slow) and 14.6 to
+39.8 mV (fast). The 0.3/0.45 um devices of the clamp and of the drive
+diode and the short xa are the likely sources, and this was not
+analysed further.
+
+regulator_sense is still missed (28, 0 and 14 cycles). The slow figure
+is no pass, because h moved by only 4.9 mV for a 45.8 mV step. Once xa
+is short and the hold capacitor small (3.4 fF), h recovers within each
+cycle to xa's cut-off, and its value at the end of the cycle no longer
+carries the depth. An earlier sizing printed 2 cycles at every corner
+while h moved by 3.3 mV, and was not taken. With 30 fF on h the trip fell
+to 7 mV. Below the threshold h is fed by xcf and follows the clamp's
+nodes, which settle over 14 to 28 cycles. Neither the regulator_step,
+stress nor idle bench was run with attempt 4, since it is not placed.
