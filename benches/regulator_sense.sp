@@ -76,10 +76,20 @@ while cycle <= run_cycles
   let cycle = cycle + 1
 end
 
+* A held value that hardly moves settles at once and says nothing of the
+* depth, so the figure needs h to move by half the step or more.
+let start_at = step_cycle * period - period / 50
+meas tran held_start find v(xreg.h) at=$&start_at
 let step_mv = 1000 * (depth_after - depth_before)
+let held_move_mv = 1000 * abs(held_final - held_start)
 let settle_cycles = settled_at - step_cycle
 echo "step_mv = $&step_mv"
-echo "settle_cycles = $&settle_cycles"
+echo "held_move_mv = $&held_move_mv"
+if held_move_mv >= 0.5 * step_mv
+  echo "settle_cycles = $&settle_cycles"
+else
+  echo "held value moved by less than half the step, settle_cycles not printed"
+end
 .endc
 
 .end

@@ -1309,8 +1309,11 @@ spread from 9.9 to 34.3 mV (typ), 4.3 to 28.5 mV (slow) and 14.6 to
 diode and the short xa are the likely sources, and this was not
 analysed further.
 
-regulator_sense is still missed (28, 0 and 14 cycles). The slow figure
-is no pass, because h moved by only 4.9 mV for a 45.8 mV step. Once xa
+regulator_sense is still missed. The bench first read 28, 0 and 14
+cycles, and the slow figure was no pass, because h moved by only 4.9 mV
+for a 45.8 mV step. The bench now prints its figure only if h moves by
+half the step or more, and h moves by 20.9, 2.1 and 9.8 mV for steps of
+44.7, 45.8 and 43.4 mV (typ, slow, fast), so no figure is printed. Once xa
 is short and the hold capacitor small (3.4 fF), h recovers within each
 cycle to xa's cut-off, and its value at the end of the cycle no longer
 carries the depth. An earlier sizing printed 2 cycles at every corner

@@ -252,8 +252,9 @@ Results come from the runs that each line names.
      - major
      - The replica is driven by the dip's own charge, and the held
        node recovers between dips.
-     - regulator_sense on the block: 20, 23 and 17 cycles (typ, slow,
-       fast) against 2. Open, listed (9.8).
+     - regulator_sense on the block (attempt 4): no figure, because the
+       held value moves by 2.1 to 20.9 mV for a 45 mV step and the bench
+       asks for half the step. Open, listed (9.11).
    * - R17
      - The match holds the load row only at its centre (5 % on L_P
        loses the row at slow).
@@ -291,9 +292,10 @@ Results come from the runs that each line names.
      - critical
      - The threshold window is 20 to 45 mV over corners, temperature,
        mismatch and VSTORE.
-     - regulator_trip on the block without mismatch: 23.0, 10.2 and
-       29.2 mV at 1.30 V (typ, slow, fast), no trip at 1.75 V. Open,
-       listed. The 30-sample runs are not built.
+     - regulator_trip on the block (attempt 4) without mismatch: 27.1,
+       22.8 and 32.1 mV at 1.30 V and 35.9, 31.6 and 42.3 mV at 1.75 V
+       (typ, slow, fast), met. In 30 mismatch samples at 1.30 V, 11 a
+       corner do not trip (9.11). Held over mismatch: open, listed.
    * - R21
      - A p+ or n+ diffusion or a thin gate on mid1 or x can conduct or
        see more than 1.32 V.
