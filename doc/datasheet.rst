@@ -167,7 +167,7 @@ resistor and capacitor corners that make each one worst.
 The table gives every row of the specification and of the project's
 own configuration, with its limit and the worst figure over the typ,
 slow and fast corners. Every figure comes from the clean-clone CI run of
-commit 30942b8 (``make test``, which runs ``signoff run`` on both
+commit fc53783 (``make test``, which runs ``signoff run`` on both
 configurations), with 30 fixed-seed mismatch samples a corner where a
 row asks for them. "Extracted" marks the drawn core after extraction,
 with the other blocks from their schematics. "Schematic" marks a block

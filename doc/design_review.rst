@@ -431,7 +431,7 @@ The results in section 1 come from these runs, all on the schematic:
   ends, sf and fs, in the detector's own scratch decks.
 
 The third review's results (section 1.2) come from the clean-clone CI
-run of commit 01f1846 (17 minutes on 8 cores), from the ``signoff sim`` runs that
+run of commit fc53783 (16.2 minutes on 8 cores), from the ``signoff sim`` runs that
 doc/design_failures.rst names in sections 3.18 to 3.22, 8 and 9, and from
 doc/records/match.rst and doc/records/tolerance.rst.
 

@@ -70,7 +70,7 @@ The RF regulator that the stress row needs is designed but not placed in the mac
 ## 3 Results
 
 The table gives each row with its limit and the worst figure over the corners. Every figure
-comes from the clean-clone CI run of commit 30942b8 (`signoff run` on both configurations, the
+comes from the clean-clone CI run of commit fc53783 (`signoff run` on both configurations, the
 typical, slow and fast corners, with 30 fixed-seed mismatch samples a corner where a row asks for
 them). The load, sens, pce, model_agreement and core_load figures and every whole-macro bench use
 the extracted core. The PGOOD rows, the clamp rows, overvolt and the limiter loop simulate the
@@ -141,9 +141,9 @@ also takes the drawn core through DRC, LVS and extraction. Only a run whose
 last line is SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the
 last line is SIGNOFF OPEN.
 
-The clean-clone `.ci/run` of commit 01f1846 took 17 minutes on 8 cores. Its fanrect spec group
-took 16.6 minutes (999 s) and its faults group 20 s, and the unit tests, the layout build and
-the rectifier configuration took the rest (rectifier DRC 6 s, spec 13 s, faults 3 s).
+The clean-clone `.ci/run` of commit fc53783 took 16.2 minutes (974 s) on 8 cores. Its fanrect
+spec group took 15.3 minutes (918 s) and its faults group 20 s, and the unit tests, the layout
+build and the rectifier configuration took the rest (rectifier DRC 5 s, spec 13 s, faults 3 s).
 
 ## 5 Set-up
 
