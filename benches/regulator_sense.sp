@@ -2,15 +2,15 @@ fanrect regulator sense bench: held value after a step in the dip's depth
 *----------------------------------------------------------------------
 * regulator_sense.sp  cycles for the held value to settle after a step
 *----------------------------------------------------------------------
-* The chain and regulator are those of regulator_trip. The drive steps
-* from -12 to -10 dBm over one RF cycle, which deepens the dip of
-* stage 1's middle node by about 40 mV and keeps it below the threshold.
+* The chain and regulator are those of regulator_trip, from
+* regulator_chain.spice. The drive steps from -12 to -10 dBm over one RF
+* cycle, which deepens the dip of stage 1's middle node by about 40 mV
+* and keeps it below the threshold.
 * The held value is the replica's source h, sampled at the end of every
 * cycle, just before the next dip.
 
 .include benches/match.spice
 
-.param level    = {vdd / 3}
 .param alow     = {sqrt(0.4 * pow(10, -12 / 10))}
 .param ahigh    = {sqrt(0.4 * pow(10, -10 / 10))}
 .param astep    = {ahigh - alow}
@@ -24,25 +24,7 @@ bsource  source  0  v = ({alow} + {astep} * min(1, max(0, time * {freq} - {befor
 +                       * sin({2 * pi * freq} * time)
 xnet     source  rf  0  fanrect_network
 
-*----------------------------------------------------------------------
-* chain
-*----------------------------------------------------------------------
-xtest    rf  0     mid1  out1  nwt1 nwt2 0  fanrect_stage
-xtwells  nwt1 nwt2 0                        fanrect_stage_wells
-xnext    rf  out1  midn  out2  nwn1 nwn2 0  fanrect_stage
-xnwells  nwn1 nwn2 0                        fanrect_stage_wells
-xlast    rf  out2  midl  out3  nwl1 nwl2 0  fanrect_stage
-xlwells  nwl1 nwl2 0                        fanrect_stage_wells
-vout1    out1  0  {level}
-vout2    out2  0  {2 * level}
-vout3    out3  0  {3 * level}
-
-*----------------------------------------------------------------------
-* regulator
-*----------------------------------------------------------------------
-vstore   vstore  0  {vdd}
-xreg     rf  mid1  vstore  0  0  fanrect_regulator
-.ic v(xreg.x) = {vdd}
+.include benches/regulator_chain.spice
 
 .csparam drive_freq = {freq}
 .csparam step_cycle = {before}

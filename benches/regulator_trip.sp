@@ -8,7 +8,6 @@ fanrect regulator trip bench: stage 1, regulator and match, drive ramped up
 
 .include benches/match.spice
 
-.param level    = {vdd / 3}
 .param amp      = {sqrt(0.4 * pow(10, -10 / 10))}
 .param rise     = {pow(10, 3 / 20) - 1}
 .param settle   = 120
@@ -21,28 +20,7 @@ bsource  source  0  v = {amp} * (1 + {rise} * min(1, max(0, time * {freq} - {set
 +                       * sin({2 * pi * freq} * time)
 xnet     source  rf  0  fanrect_network
 
-*----------------------------------------------------------------------
-* chain
-*----------------------------------------------------------------------
-xtest    rf  0     mid1  out1  nwt1 nwt2 0  fanrect_stage
-xtwells  nwt1 nwt2 0                        fanrect_stage_wells
-xnext    rf  out1  midn  out2  nwn1 nwn2 0  fanrect_stage
-xnwells  nwn1 nwn2 0                        fanrect_stage_wells
-xlast    rf  out2  midl  out3  nwl1 nwl2 0  fanrect_stage
-xlwells  nwl1 nwl2 0                        fanrect_stage_wells
-vout1    out1  0  {level}
-vout2    out2  0  {2 * level}
-vout3    out3  0  {3 * level}
-
-*----------------------------------------------------------------------
-* regulator
-*----------------------------------------------------------------------
-vstore   vstore  0  {vdd}
-xreg     rf  mid1  vstore  0  0  fanrect_regulator
-
-* The lift on x takes microseconds to settle, so x starts at its settled
-* mean (its low peak at VSTORE less a threshold, plus the RF peak).
-.ic v(xreg.x) = {vdd}
+.include benches/regulator_chain.spice
 
 *----------------------------------------------------------------------
 * on-point

@@ -55,7 +55,6 @@ echo "vstore_peak_v = $&vstore_peak_v"
 * no figure from a run that stopped early, missed a node or had not settled
 let tend = time[length(time) - 1]
 if tend > 0.999 * tstop and devok
-  let vstore_drift_mv = 1e3
   let vstore_end_v = vlate
   let vstore_drift_mv = 1e3 * (max(max(vearly, vmiddle), vlate) - min(min(vearly, vmiddle), vlate))
   echo "vstore_end_v = $&vstore_end_v"
