@@ -1321,3 +1321,66 @@ while h moved by 3.3 mV, and was not taken. With 30 fF on h the trip fell
 to 7 mV. Below the threshold h is fed by xcf and follows the clamp's
 nodes, which settle over 14 to 28 cycles. Neither the regulator_step,
 stress nor idle bench was run with attempt 4, since it is not placed.
+
+9.12 Fifth attempt on the threshold's mismatch and corners
+----------------------------------------------------------
+
+The eleven samples of note 9.11 that did not trip come from the
+reference. A DC operating point of attempt 4 with the kit's mismatch
+libraries (tt, VSTORE = 1.30 V, no RF, o held at VSTORE - 0.5 V in a
+scratch copy, 30 seeds) gave a threshold current of 121.5 nA with a
+standard deviation of 38.6 % (29.2 to 256.9 nA), and 12.7 mV on h. The
+beta multiplier drops only 23.5 mV (ln 2) across xres, against 3.5 and
+2.5 mV of threshold sigma in xn1 and xn2 and 4.5 mV in each 0.5/2 um
+PMOS in weak inversion, and xp3 copies a 1 um2 unit nineteen times. The
+trip moves about 100 mV for each e-fold of threshold current.
+
+Attempt 5 raised the ratio to four (xn2 four times xn1 at 8/5 um), made
+the PMOS units 2/20 um with 0.2/0.5 um self-cascodes, took 23 output
+units, 12,700 um of rppd and xa at 8/0.45 um. The same 30 seeds gave
+129.7 nA with 4.1 %, and 2.4 mV on h.
+
+Its corners were then read with o held at VSTORE - 0.5 V on scratch
+copies of the regulator_trip deck, comparing the replica's average
+current at the load point with the threshold current. Over 24 sizings
+(xa 4 and 8 um wide at 0.45 to 1 um, xn1 at 2/20, 8/5 and 8/2 um) the
+estimated trip spread by 27 mV or more over slow, typ and fast at the
+best common scale (34.9, 17.4 and 44.9 mV for xa 8/0.45 um and xn1
+8/5 um), wider than the 20 to 45 mV window before any mismatch. The
+regulator_trip bench itself found no trip within the ramp at any corner,
+because o stayed at VSTORE at the load point (the clamp was not sized
+again for the new xn1 and xa) and was still slewing at the ramp's end.
+
+With h held at exactly 0 V by an ideal source (scratch only), the
+replica carries the following average currents at the load point. Each
+100 mV more on h multiplies them by 3.0 to 3.4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.30 V
+     - 1.75 V
+   * - slow (ss, -20 C)
+     - 357 nA
+     - 303 nA
+   * - typ (tt, 25 C)
+     - 397 nA
+     - 339 nA
+   * - fast (ff, 85 C)
+     - 280 nA
+     - 197 nA
+   * - tt at -20 and 85 C, ss and ff at 25 C
+     - 403, 330, 355 and 407 nA
+     - not run
+
+A detector whose h is stiff therefore needs a threshold current that
+falls by about a fifth from slow to fast and by 15 to 30 % from 1.30 to
+1.75 V, while the beta multiplier rises 1.76 times (82, 106 and 145 nA).
+Attempt 4 lands inside its window without mismatch only because h, at
+3.4 fF, sags in every dip. Its nominal trips already span 19.5 mV of the
+25 mV window over the corners and both levels, and the 0.6/0.3 um
+replica alone has 5.2 mV of threshold sigma by the kit's coefficients,
+so no sizing of this average comparison holds the window in 30 samples.
+The table above, and a replica near 2.4 um wide (2.6 mV), are the
+starting point for a different detector. The block stays at attempt 4.
