@@ -198,3 +198,68 @@ alone. It gave 1.542 V at 902 MHz and 1.540 V at 928 MHz, with VSTORE
 peaking at 2.100 and 2.098 V, against 1.542 V at 915 MHz in the last CI
 run. The row's limit of 1.32 V is missed at both edges, as at
 915 MHz.
+
+5 RF regulator
+==============
+
+The regulator is not placed in the macro, so its crossings were run on
+its trip bench, which holds stage 1 with the regulator and the match and
+holds the stage outputs at one, two and three times VSTORE / 3. The
+figures come from ``signoff sim crossings/crossings.toml regulator_trip
+--corner ss_cold_low,ff_hot_high,sf,fs --samples 0 -j 8``, from
+``signoff sim signoff/fanrect.toml regulator_trip --corner typ --at
+temp=-20,85 --samples 0 -j 4`` and from ``signoff sim
+signoff/fanrect.toml regulator_trip --corner typ,slow,fast --at
+freq=902e6,928e6 --samples 0 -j 8``, on the extracted stage with the
+schematic regulator of design failure 9.13. The trip is the depth of
+mid1 at the switch's on-point less its depth at -10 dBm, against a window
+of 20 to 45 mV. "No trip" means that the 3 dB ramp ended before the
+on-point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Load-point depth (mV)
+     - Trip at 1.30 V (mV)
+     - Trip at 1.75 V (mV)
+   * - ss_cold_low
+     - 609.4
+     - 32.0
+     - no trip
+   * - ff_hot_high
+     - 481.5
+     - 24.5
+     - 34.7
+   * - sf
+     - 531.2
+     - 31.5
+     - 38.5
+   * - fs
+     - 574.9
+     - 23.3
+     - 32.7
+   * - typ at -20 C
+     - 568.0
+     - 21.7
+     - 28.5
+   * - typ at 85 C
+     - 527.6
+     - 36.0
+     - no trip
+   * - typ at 902 / 928 MHz
+     - 555.5 / 548.5
+     - 25.3 / 32.9
+     - 34.3 / no trip
+   * - slow at 902 / 928 MHz
+     - 611.5 / 604.4
+     - 20.2 / 27.6
+     - 29.6 / no trip
+   * - fast at 902 / 928 MHz
+     - 482.5 / 476.0
+     - 31.4 / 38.1
+     - 39.6 / no trip
+
+Every case at 1.30 V lies inside the window. At 1.75 V the trip lies 7
+to 10 mV higher, and five cases ran past the ramp, so the window is
+missed there. Design failure 9.12 gives the cause.

@@ -1384,3 +1384,89 @@ replica alone has 5.2 mV of threshold sigma by the kit's coefficients,
 so no sizing of this average comparison holds the window in 30 samples.
 The table above, and a replica near 2.4 um wide (2.6 mV), are the
 starting point for a different detector. The block stays at attempt 4.
+
+9.13 Placed in the macro
+------------------------
+
+The block was placed in fanrect_limiter on a branch and run without
+mismatch, first as attempt 4 and then with three changes that the runs
+called for. xck had tied c to VSS, so a fast VSTORE rise raised xp3's
+gate drive and the threshold with it, and it now ties c to VSTORE. xhx
+at 10 um drew 1.2 to 6.5 uA whenever a switch held x low, which put the
+limiter's 1 uA onset on the detune onset (a gap near 0 mV), and at 40 um
+it draws 0.3 uA at 1.75 V and 1.5 uA at 3.0 V (typ). xres is 10,400 um
+long with 22 threshold units, which cuts the standing current to 6.5,
+8.8 and 16.9 nA at 1.5 V (slow, typ, fast) from 24.5 nA at ff 85 C and
+leaves the trips within 1 mV. The table gives ``signoff sim`` figures of
+the placed macro with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - Attempt 4
+     - Revised block
+   * - stress_held, typ, 1.75 / 1.80 / 3.0 V (1.32 V)
+     - 1.294 / 0.921 / 1.005 V
+     - 1.295 / 0.925 / 1.006 V
+   * - stress_held, slow
+     - 0.840 / 0.818 / 0.960 V
+     - 0.843 / 0.820 / 0.960 V
+   * - stress_held, fast
+     - 1.309 / 1.183 / 1.151 V
+     - 1.313 / 1.184 / 1.154 V
+   * - regulator_step, preset / from rest, typ (1.32 V)
+     - 1.318 / 1.530 V
+     - 1.262 / 1.529 V
+   * - regulator_step, slow
+     - 1.410 / 1.446 V
+     - 1.590 / 1.444 V
+   * - regulator_step, fast
+     - 1.502 / 1.540 V
+     - 1.386 / 1.537 V
+   * - clamp_leak, typ / slow / fast (50 nA)
+     - 23.6 / 12.4 / 55.8 nA
+     - 18.8 / 8.8 / 48.1 nA
+   * - clamp_leak, 30 samples at each corner
+     - not run
+     - 10 of 90 over the limit, up to 59.7 nA (fast)
+   * - load at typ and slow, match unchanged (10.8 uA)
+     - 12.56 and 10.88 uA
+     - not run
+
+stress_held is met at every corner and level. The other figures keep the
+block out of the macro. The shunt alone draws 31 nA at fast and 1.60 V,
+so the limiter has no room for the reference's current in mismatch. With
+the actuator's capacitor left out the load at typ was 13.26 uA against
+13.68 uA without the regulator (match unchanged). Scratch copies of that
+run put 0.23 uA on the replica's current (164 nA average at the load
+point) and 0.13 uA on the devices on mid1 carrying no current. A
+match search with attempt 4 placed (``python3 -m fanrect.match -j 3`` on
+the branch, 19.9 min) chose 0.34 pF and 54 nH, with a worst load of
+10.73 uA at slow and 902 MHz, against 11.26 uA without the regulator. At
+915 MHz that is 11.35 uA at slow and 12.86 uA at typ, 4 to 6 % below the
+figures without the regulator, against a budget of 2 %.
+
+The response was read from probe copies of the decks. At 1.75 V held the
+switch reaches its on-point 38 cycles (typ) and 30 cycles (fast) after
+the depth passes the trip. The comparator node o starts at VSTORE,
+because the clamp's bias grows only with the replica current, and falls
+0.55 V on 12 to 21 fF with tens of nanoamperes of excess, and act then
+needs 42 fC from xo at up to 2.5 uA. Other sizes of xo, xad and xca and
+a cascode on xo each moved stress_held by 25 mV or less, or moved the
+trip out of its window, and a bias on act drew 39 nA or more standing.
+In the preset step at typ and slow the largest voltage is mid1's
+positive swing, which diode 2's forward drop sets while it recharges
+stage 1's output after the drop, and it comes 14 and 23 cycles after the
+restore with the watched depth still below the trip. At slow VSTORE also
+climbs from 1.79 to 2.24 V during the 300 settling cycles and to 2.46 V
+after the restore, because act reaches only 0.65 to 0.89 V, where the
+switch at ss and -20 C barely conducts, and the shunt sense's detune
+output rises only about 0.35 V per microsecond (its mirrors run on the
+tail's nanoamperes). From rest at typ, g0 reaches 0.52 V only after
+about 590 cycles, overshoots to 1.14 V and is still 0.73 V at the end of
+the run, and act first reaches 0.4 V near cycle 2040. The reference's
+nodes carry 0.6 pF (xcg) and 150 fF (xck) at a few nanoamperes.
+
+The revised block stays in the tree unplaced. stress, startup, wake and
+main were not run with it placed.

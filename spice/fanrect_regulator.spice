@@ -13,7 +13,7 @@
 xcd   rf     x      cap_cmim  w=18u  l=18u                            $ 0.49 pF, bottom plate at x
 xmx   x      act    vss     vss     sg13_hv_nmos  w=20u   l=0.45u  ng=4  $ about 2 mS at 0.3 V over its threshold
 xmt   x      detune vss     vss     sg13_hv_nmos  w=10u   l=0.45u  ng=2  $ VSTORE input switch
-xhx   vstore vstore x       vss     sg13_hv_nmos  w=0.15u l=10u         $ 0.4 uA at most while a switch holds x low
+xhx   vstore vstore x       vss     sg13_hv_nmos  w=0.15u l=40u         $ 0.3 uA at 1.75 V, 1.5 uA at 3.0 V while a switch holds x low
 
 *----------------------------------------------------------------------
 * reference
@@ -21,23 +21,24 @@ xhx   vstore vstore x       vss     sg13_hv_nmos  w=0.15u l=10u         $ 0.4 uA
 * Beta multiplier in weak inversion. The drop on xres is n.kT/q.ln 2 and
 * rppd moves little over corners, so the current rises about 1.75 times
 * from ss -20 C to ff 85 C, somewhat faster than the chain's load-point
-* current. It is the only current drawn without RF, about 7 nA a branch
+* current. It is the only current drawn without RF, about 4.4 nA a branch
 * at typ, and it holds its value from VSTORE = 1.0 V at ss -20 C.
 xp1   c      c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u          $ unit of the threshold mirror
 xp2   g0     c      vstore  vstore  sg13_hv_pmos  w=0.5u  l=2u
 xn1   g0     g0     vss     vss     sg13_hv_nmos  w=0.5u  l=8u          $ long for matching, also biases xa
 xn2   c      g0     r       vss     sg13_hv_nmos  w=1u    l=8u   ng=2   $ twice xn1
-xres  r      vss    vss     rppd    w=0.5u  l=7260u                     $ about 3.3 Mohm, holds the standing current to 25 nA at ff 85 C
+xres  r      vss    vss     rppd    w=0.5u  l=10400u                    $ about 5.4 Mohm, 8.8 nA standing at 1.5 V, 17 nA at ff 85 C
 
 * start-up
 * The loop also has a state with no current, which the operating point
 * can find. w sits high only in that state, because xzu's leakage then
-* outweighs xzd, and xsu pulls c down until g0 takes over. xck holds c
-* low while VSTORE rises from an empty store.
+* outweighs xzd, and xsu pulls c down until g0 takes over. xck ties c to
+* VSTORE, so that a fast VSTORE rise does not raise xp3's gate drive and
+* with it the threshold.
 xzu   w      vstore vstore  vstore  sg13_hv_pmos  w=10u   l=0.45u       $ off, leakage only
 xzd   w      g0     vss     vss     sg13_hv_nmos  w=0.15u l=40u         $ a sixteenth of xn1
 xsu   c      w      vss     vss     sg13_hv_nmos  w=20u   l=0.5u   ng=4 $ wide, so that its subthreshold current starts the loop at ss -20 C
-xck   c      vss    cap_cmim  w=10u  l=10u                            $ 150 fF, against xp3's gate capacitance to VSTORE
+xck   c      vstore cap_cmim  w=10u  l=10u                            $ 150 fF
 
 *----------------------------------------------------------------------
 * replica and comparator
@@ -56,7 +57,7 @@ xcg   g0     vss    cap_cmim  w=20u  l=20u                            $ 0.6 pF, 
 * channel also settled over tens of cycles, and at 1 um fast tripped
 * 26 mV above slow, at 0.5 um 40 mV below.
 xa    o      g0     h       vss     sg13_hv_nmos  w=1.4u  l=0.7u   ng=4 $ slow, typ and fast trip within 10 mV of each other
-xp3   o      c      vstore  vstore  sg13_hv_pmos  w=9.5u  l=2u   ng=19  $ nineteen units of xp1, sets the threshold
+xp3   o      c      vstore  vstore  sg13_hv_pmos  w=11u   l=2u   ng=22  $ twenty-two units of xp1, sets the threshold
 
 * comparator clamp
 * Below the threshold xcf takes xp3's surplus into h, so o stays near
