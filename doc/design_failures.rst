@@ -1447,26 +1447,28 @@ the branch, 19.9 min) chose 0.34 pF and 54 nH, with a worst load of
 915 MHz that is 11.35 uA at slow and 12.86 uA at typ, 4 to 6 % below the
 figures without the regulator, against a budget of 2 %.
 
-The response was read from probe copies of the decks. At 1.75 V held the
-switch reaches its on-point 38 cycles (typ) and 30 cycles (fast) after
-the depth passes the trip. The comparator node o starts at VSTORE,
-because the clamp's bias grows only with the replica current, and falls
-0.55 V on 12 to 21 fF with tens of nanoamperes of excess, and act then
-needs 42 fC from xo at up to 2.5 uA. Other sizes of xo, xad and xca and
-a cascode on xo each moved stress_held by 25 mV or less, or moved the
-trip out of its window, and a bias on act drew 39 nA or more standing.
-In the preset step at typ and slow the largest voltage is mid1's
-positive swing, which diode 2's forward drop sets while it recharges
-stage 1's output after the drop, and it comes 14 and 23 cycles after the
-restore with the watched depth still below the trip. At slow VSTORE also
-climbs from 1.79 to 2.24 V during the 300 settling cycles and to 2.46 V
-after the restore, because act reaches only 0.65 to 0.89 V, where the
-switch at ss and -20 C barely conducts, and the shunt sense's detune
-output rises only about 0.35 V per microsecond (its mirrors run on the
-tail's nanoamperes). From rest at typ, g0 reaches 0.52 V only after
-about 590 cycles, overshoots to 1.14 V and is still 0.73 V at the end of
-the run, and act first reaches 0.4 V near cycle 2040. The reference's
-nodes carry 0.6 pF (xcg) and 150 fF (xck) at a few nanoamperes.
+The response was read from probe copies of the decks, with attempt 4
+except where the revised block is named. At 1.75 V held the switch
+reaches its on-point 38 cycles (typ) and 30 cycles (fast) after the
+depth passes the trip. The comparator node o starts at VSTORE, because
+the clamp's bias grows only with the replica current, and falls 0.55 V
+on 12 to 21 fF with tens of nanoamperes of excess, and act then needs 42
+fC from xo at up to 2.5 uA. Other sizes of xo, xad and xca and a cascode
+on xo each moved stress_held by 25 mV or less, or moved the trip out of
+its window, and a bias on act drew 39 nA or more standing. In the preset
+step at typ and slow the largest voltage is mid1's positive swing, which
+diode 2's forward drop sets while it recharges stage 1's output after
+the drop, and it comes 14 and 23 cycles after the restore with the
+watched depth still below the trip. With the revised block at slow,
+VSTORE also climbs from 1.79 to 2.24 V during the 300 settling cycles
+and to 2.46 V after the restore, because act reaches only 0.65 to 0.89
+V, where the switch at ss and -20 C barely conducts, and the shunt
+sense's detune output rises only about 0.35 V per microsecond (its
+mirrors run on the tail's nanoamperes). From rest at typ, g0 reaches
+0.52 V only after about 590 cycles, overshoots to 1.14 V and is still
+0.73 V at the end of the run, and act first reaches 0.4 V near cycle
+2040. The reference's nodes carry 0.6 pF (xcg) and 150 fF (xck) at a few
+nanoamperes.
 
 The revised block stays in the tree unplaced. stress, startup, wake and
 main were not run with it placed.
