@@ -1470,5 +1470,8 @@ mirrors run on the tail's nanoamperes). From rest at typ, g0 reaches
 2040. The reference's nodes carry 0.6 pF (xcg) and 150 fF (xck) at a few
 nanoamperes.
 
-The revised block stays in the tree unplaced. stress, startup, wake and
-main were not run with it placed.
+The stress run with the revised block placed gave 1.444 V at slow over
+a settled run, and no figure at typ and fast, where VSTORE peaked at 2.23
+and 2.44 V and still moved by 192 and 38 mV over the last 300 cycles.
+The revised block stays in the tree unplaced. startup, wake and main
+were not run with it placed.
