@@ -166,10 +166,12 @@ resistor and capacitor corners that make each one worst.
 
 The table gives every row of the specification and of the project's
 own configuration, with its limit and the worst figure over the typ,
-slow and fast corners. Every figure comes from the clean-clone CI run of
-commit fc53783 (``make test``, which runs ``signoff run`` on both
-configurations), with 30 fixed-seed mismatch samples a corner where a
-row asks for them. "Extracted" marks the drawn core after extraction,
+slow and fast corners. Every figure but the two regulator block rows
+comes from the clean-clone CI run of commit fc53783 (``make test``,
+which runs ``signoff run`` on both configurations), with 30 fixed-seed
+mismatch samples a corner where a row asks for them. The regulator rows
+come from ``signoff sim`` of their benches on the revised block of
+commit b00ab5a. "Extracted" marks the drawn core after extraction,
 with the other blocks from their schematics. "Schematic" marks a block
 bench of the detector or the limiter alone, and "regulator block" the
 RF regulator's schematic on a reduced deck with the extracted stage.
@@ -325,12 +327,12 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - missed
    * - regulator_trip (1.30 and 1.75 V)
      - 20 to 45 mV
-     - 22.8 to 42.3 mV
+     - 22.2 to 43.1 mV
      - three corners, regulator block
      - met
    * - regulator_sense
      - at most 2 cycles
-     - no figure (held value moves 2.1 to 20.9 mV for a 45 mV step)
+     - no figure (held value moves 2.4 to 16.6 mV for a 45 mV step)
      - every corner, regulator block
      - missed
    * - core_load (core alone)
@@ -497,10 +499,14 @@ designed (spice/fanrect_regulator.spice). Placed in the macro on a
 scratch branch, its third form held stress_held at 0.82 to 1.30 V at
 every corner and level but fast at 1.75 V (1.349 V), but it missed its
 trip window and its sense speed, did not settle the stress run at typ,
-and took 7 % of the load current at typ with the match unchanged. A
-fourth form of the block meets the trip window at the three corners
-without mismatch, but not over mismatch, and its held value is still
-slow. It is therefore not placed (section 11). The integrator must keep the
+and took 7 % of the load current at typ with the match unchanged. The
+revised fourth form meets the trip window at the three corners without
+mismatch, but not over mismatch, and its held value is still slow.
+Placed on a branch, it held stress_held at 0.82 to 1.31 V at every
+corner and level, but it raised the limiter's current at 1.60 V above
+50 nA in 10 of 90 mismatch samples, took 4 to 6 % of the load current
+after a new match, and missed regulator_step and stress. It is therefore
+not placed (section 11). The integrator must keep the
 available power at or below about -5 dBm, where the largest device
 voltage stays under 1.32 V at every corner (figure above), until the
 regulator is in place.
@@ -570,9 +576,10 @@ prints them.
        of a step in the depth, so no settling figure is given.
    * - RF regulator
      - Designed, not placed in the macro. Its trip meets the window
-       without mismatch, but 11 of 30 mismatch samples a corner do not
-       trip. Its crossings and the match chosen with it in place are
-       not built.
+       without mismatch, but 8 to 11 of 30 mismatch samples a corner do
+       not trip, and five crossings at 1.75 V do not trip. Placed, it
+       breaks clamp_leak in mismatch and costs 4 to 6 % of load. The
+       match chosen with it in place is not built.
    * - Shunt sense form
      - The limiter senses VSTORE with a matched four-diode divider,
        not with a diode stack into rhigh as the specification describes.

@@ -55,7 +55,7 @@ Every block is one hand-written ngspice subcircuit in `spice/`, and the top leve
 | fanrect_stage_wells, fanrect_wells | spice/fanrect_stage_wells.spice, spice/fanrect_wells.spice | The well-to-substrate junctions of the drawn wells (11.95 x 4.62 um each), beside a stage or the core. |
 | fanrect_store | spice/fanrect_store.spice | 20.2 pF of cap_cmim in eight units. |
 | fanrect_limiter | spice/fanrect_limiter.spice | fanrect_shunt_sense (trip at VSTORE / 4 equal to the gate-voltage difference of a 3/2 um hv and a 2/2 um lv NMOS, 2 um long mirrors) driving fanrect_shunt (24/0.5 um hv shunt with 520 ohm source degeneration). The sense also gives detune, an early trip 32 to 48 mV below the shunt's for the RF regulator's VSTORE input. |
-| fanrect_regulator | spice/fanrect_regulator.spice | RF regulator on stage 1's forward drop: a 0.6/0.3 um replica of the pass device into mid1, a beta-multiplier threshold, and 0.49 pF of cap_cmim from RF to a pair of hv switches. Not placed in fanrect_limiter, because it misses regulator_sense and its trip does not hold over mismatch (section 3). |
+| fanrect_regulator | spice/fanrect_regulator.spice | RF regulator on stage 1's forward drop: a 0.6/0.3 um replica of the pass device into mid1, a beta-multiplier threshold, and 0.49 pF of cap_cmim from RF to a pair of hv switches. Not placed in fanrect_limiter, because it misses regulator_sense, its trip does not hold over mismatch, and placed it breaks clamp_leak in mismatch and costs 4 to 6 % of load (section 3). |
 | fanrect_pgood | spice/fanrect_pgood.spice | PD header, 5 Mohm rhigh and rppd divider with speed-up caps and a diode-connected hv NMOS foot, current comparator with hysteresis and a falling-edge boost, NOR output, PD keeper and bleed. |
 | fanrect_switch | spice/fanrect_switch.spice | hv PD inverter and NAND driving a 40/0.45 um hv PMOS pass switch. |
 
@@ -69,13 +69,15 @@ The RF regulator that the stress row needs is designed but not placed in the mac
 
 ## 3 Results
 
-The table gives each row with its limit and the worst figure over the corners. Every figure
-comes from the clean-clone CI run of commit fc53783 (`signoff run` on both configurations, the
+The table gives each row with its limit and the worst figure over the corners. Every figure but
+the two regulator block rows comes from the clean-clone CI run of commit fc53783 (`signoff run` on both configurations, the
 typical, slow and fast corners, with 30 fixed-seed mismatch samples a corner where a row asks for
 them). The load, sens, pce, model_agreement and core_load figures and every whole-macro bench use
 the extracted core. The PGOOD rows, the clamp rows, overvolt and the limiter loop simulate the
 detector and the limiter from their schematics. The regulator rows run the regulator block from
 its schematic on reduced decks with the extracted stage, because it is not placed in the macro.
+Their figures come from `signoff sim signoff/fanrect.toml regulator_trip regulator_sense --corner
+typ,slow,fast --samples 0` on the revised block of commit b00ab5a.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
@@ -107,8 +109,8 @@ its schematic on reduced decks with the extracted stage, because it is not place
 | stage_drop2 | at most 82 mV | 77.3 mV | slow, extracted stage | met |
 | stress_held | at most 1.32 V | 1.901 V (1.353 V at best) | slow, 3.0 V held, extracted | open |
 | regulator_step | at most 1.32 V | 1.671 V | typ, from rest, extracted | open |
-| regulator_trip | 20 to 45 mV | 22.8 to 42.3 mV | 1.30 and 1.75 V, regulator block | met |
-| regulator_sense | at most 2 cycles | no figure, the held value moves 2.1 to 20.9 mV for a 45 mV step | regulator block | open |
+| regulator_trip | 20 to 45 mV | 22.2 to 43.1 mV | 1.30 and 1.75 V, regulator block | met |
+| regulator_sense | at most 2 cycles | no figure, the held value moves 2.4 to 16.6 mV for a 45 mV step | regulator block | open |
 | core_load (rectifier.toml) | at least 10.8 uA | 12.04 uA | slow, extracted | met |
 
 The typical corner gives 13.68 uA at the load point (17.8 % from the available power) and
@@ -122,8 +124,12 @@ pass devices drop 0.72 to 0.85 V at the 0 dBm peak current, so a diode sees more
 before any storage-node clamp that the sensitivity row allows, and the shunt alone leaves VSTORE
 falling at the end of the 2400-cycle run at typ and fast. Three recorded attempts at the RF
 regulator on stage 1's forward drop in the macro missed its own rows, and it is not placed (9.9
-and 9.10 there). A fourth form of the block meets regulator_trip without mismatch, but 11 of 30
-mismatch samples a corner do not trip, and its held value is slow (9.11 there). The three planted faults are caught: the selector slip by stage_drop2 (88.2 mV against
+and 9.10 there). The block, revised after it was placed on a branch, meets regulator_trip without mismatch, but
+in 30 mismatch samples at 1.30 V 8 to 11 a corner do not trip, and its held value is slow (9.11
+to 9.13 there). Note 9.12 shows why this average comparison cannot hold its window in mismatch.
+Placed, it met stress_held at every corner and level (1.313 V at worst), but it broke clamp_leak
+in mismatch, cost 4 to 6 % of load after a new match and missed regulator_step and stress, so it
+stays out of the macro. The three planted faults are caught: the selector slip by stage_drop2 (88.2 mV against
 at most 82 mV at slow), the PGOOD tap by pgood_rise_nominal (0.999 to 1.059 V against 1.15 to
 1.60 V), both in the faults group of the same CI run, and the missing well contact by LVS of the
 core.
