@@ -235,6 +235,8 @@ Results come from the runs that each line names.
      - Not met. Three attempts with this regulator (design failures 9.9) were
        simulated in the macro and none met regulator_trip,
        regulator_sense or regulator_step, so it is not placed (9.10).
+       The revised block placed on a branch missed stress and
+       regulator_step and broke clamp_leak in mismatch (9.13).
        Startup at slow took 3213 and 3232 cycles with attempts 1 and 2,
        with no false edges. stress open, listed.
    * - R15
@@ -253,8 +255,9 @@ Results come from the runs that each line names.
      - The replica is driven by the dip's own charge, and the held
        node recovers between dips.
      - regulator_sense on the block (attempt 4): no figure, because the
-       held value moves by 2.1 to 20.9 mV for a 45 mV step and the bench
-       asks for half the step. Open, listed (9.11).
+       held value moves by 2.4 to 16.6 mV for a 45 mV step (revised
+       block) and the bench asks for half the step. Open, listed (9.11,
+       9.13).
    * - R17
      - The match holds the load row only at its centre (5 % on L_P
        loses the row at slow).
@@ -274,8 +277,9 @@ Results come from the runs that each line names.
        place.
      - x is lifted towards VSTORE by xhx. With the match
        unchanged the off state took 7.0 % of load and 11.8 % of sens
-       at typ (attempt 3), and the match was not chosen again because
-       the regulator is not placed. Open, listed under regulator.
+       at typ (attempt 3). A match search with attempt 4 placed chose
+       0.34 pF and 54 nH and left load 4 to 6 % below its figure
+       without the regulator (9.13). Open, listed under regulator.
    * - R19
      - The settled VSTORE still sets the stress figure when the shunt
        sinks the regulated current at up to 1.85 V.
@@ -286,16 +290,20 @@ Results come from the runs that each line names.
        in the 30-sample clamp runs, never below 1.654 V (design
        failures 3.18). With attempt 3 in the macro, stress_held gave
        0.818 to 1.297 V at every corner and level but fast at 1.75 V
-       (1.349 V). Without the regulator stress_held is open, listed.
+       (1.349 V), and the revised block placed gave 0.820 to 1.313 V
+       at every corner and level (9.13). Without the regulator
+       stress_held is open, listed.
    * - R20
      - A threshold 70 mV above the load-point depth fails stress at slow.
      - critical
      - The threshold window is 20 to 45 mV over corners, temperature,
        mismatch and VSTORE.
-     - regulator_trip on the block (attempt 4) without mismatch: 27.1,
-       22.8 and 32.1 mV at 1.30 V and 35.9, 31.6 and 42.3 mV at 1.75 V
-       (typ, slow, fast), met. In 30 mismatch samples at 1.30 V, 11 a
-       corner do not trip (9.11). Held over mismatch: open, listed.
+     - regulator_trip on the revised block without mismatch: 27.5,
+       22.2 and 32.7 mV at 1.30 V and 35.9, 30.9 and 43.1 mV at 1.75 V
+       (typ, slow, fast), met. In 30 mismatch samples at 1.30 V, 8 to 11
+       a corner do not trip, and 9.12 shows that this average
+       comparison cannot hold the window in mismatch. Held over
+       mismatch: open, listed. Crossings in doc/crossings.rst.
    * - R21
      - A p+ or n+ diffusion or a thin gate on mid1 or x can conduct or
        see more than 1.32 V.
@@ -305,7 +313,9 @@ Results come from the runs that each line names.
        takes every terminal pair on mid1 and x.
      - In the schematic the replica's well is switched by xsa and xsb,
        and x carries only sg13_hv devices. The terminal pairs of the
-       regulator's devices were not measured, because it is not placed.
+       regulator's devices were not measured in CI, because it is not
+       placed. Placed on a branch, xr, xsa and xsb reached 1.31 V at
+       most (9.13 runs, typ and slow from rest).
        benches/device_stress.spice takes all 18 diode pairs and has a
        place for the regulator's pairs (mid1-h, mid1-nr, h-nr), to be
        filled when it is placed.
@@ -316,7 +326,8 @@ Results come from the runs that each line names.
      - The replica conducts only in the dip and its reference runs only
        while RF is present.
      - Attempt 3's standing reference draws 10.7 to 25.3 nA from 1.0 to
-       3.0 V over the corners (regulator alone). iq and pd_leak in the
+       3.0 V over the corners (regulator alone), and the revised block
+       6.5, 8.8 and 16.9 nA at 1.5 V (slow, typ, fast). iq and pd_leak in the
        CI run of section 4 are without the regulator.
    * - R23
      - CI took 33 minutes, the selector fault had no short row, and a
