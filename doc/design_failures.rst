@@ -1473,5 +1473,8 @@ nanoamperes.
 The stress run with the revised block placed gave 1.444 V at slow over
 a settled run, and no figure at typ and fast, where VSTORE peaked at 2.23
 and 2.44 V and still moved by 192 and 38 mV over the last 300 cycles.
-The revised block stays in the tree unplaced. startup, wake and main
-were not run with it placed.
+On probe copies of the placed runs of attempt 4, the replica's devices
+xr, xsa and xsb saw at most 1.31 V between any two terminals (typ and
+slow from rest). benches/device_stress.spice does not take them yet. The
+revised block stays in the tree unplaced. startup, wake and main were
+not run with it placed.

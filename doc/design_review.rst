@@ -315,7 +315,7 @@ Results come from the runs that each line names.
        and x carries only sg13_hv devices. The terminal pairs of the
        regulator's devices were not measured in CI, because it is not
        placed. Placed on a branch, xr, xsa and xsb reached 1.31 V at
-       most (9.13 runs, typ and slow from rest).
+       most (attempt 4, typ and slow from rest, 9.13).
        benches/device_stress.spice takes all 18 diode pairs and has a
        place for the regulator's pairs (mid1-h, mid1-nr, h-nr), to be
        filled when it is placed.
