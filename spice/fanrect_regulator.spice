@@ -56,7 +56,7 @@ xcg   g0     vss    cap_cmim  w=20u  l=20u                            $ 0.6 pF, 
 * xa's length sets how the threshold moves over corners. At 8 um its
 * channel also settled over tens of cycles, and at 1 um fast tripped
 * 26 mV above slow, at 0.5 um 40 mV below.
-xa    o      g0     h       vss     sg13_hv_nmos  w=1.4u  l=0.7u   ng=4 $ slow, typ and fast trip within 10 mV of each other
+xa    o      g0     h       vss     sg13_hv_nmos  w=1.4u  l=0.7u   ng=4 $ slow, typ and fast trip within 11 mV of each other
 xp3   o      c      vstore  vstore  sg13_hv_pmos  w=11u   l=2u   ng=22  $ twenty-two units of xp1, sets the threshold
 
 * comparator clamp
