@@ -997,9 +997,10 @@ are the limiter's shunt, because the bench has no load on VOUT. Its
 mismatch turns it on at 1.60 V in about a fifth of the samples at this
 corner, and where it draws more than 0.5 mA the clamp_level figure of
 that sample would lie below 1.60 V. The 30-sample clamp runs show the
-same spread (3.17). The mc record predates the long-pair sense of note
-3.18, which meets both clamp rows in the 30-sample runs, and was not
-made again.
+same spread (3.17). The record was made again with the long-pair sense
+of note 3.18 (``make mc`` at commit f6fc84a). All 100 samples now
+deliver 0.224 to 0.253 uA, with the nominal run at 0.235 uA, so no
+sample turns the shunt on, and still none reaches 1.0 uA.
 
 7.4 Selector fault lowers diode 2's drop
 ----------------------------------------

@@ -266,9 +266,10 @@ The targets are listed below.
 | `make match` | doc/records/match.rst | the search for the match whose lowest load current over typ, slow and fast at 902, 915 and 928 MHz is highest, in copies of the tracked files |
 
 `JOBS` (default 2) sets how many simulations run at once. The mc, stress-store, match and
-tolerance records were made before the long-pair shunt sense of commit 94a541c and were not made
-again. The committed mc record was made with
-`STAGE_SAMPLES=10`, because one stage sample takes about two minutes on one thread.
+tolerance records were made again with the long-pair shunt sense (commits f6fc84a and f1f50a6),
+the mc record with `JOBS=7` and 30 stage samples, and the stress-store record gives 1.535 to
+1.576 V over the corners with VSTORE ending at 1.73 to 1.87 V. The match and tolerance figures did
+not change.
 
 `make plots` runs the harvest and stress sweeps on the extracted core at three corners and draws
 the datasheet's curves (`doc/pce.png`, `doc/store_current.png`, `doc/wake.png` and
