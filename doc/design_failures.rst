@@ -997,9 +997,10 @@ are the limiter's shunt, because the bench has no load on VOUT. Its
 mismatch turns it on at 1.60 V in about a fifth of the samples at this
 corner, and where it draws more than 0.5 mA the clamp_level figure of
 that sample would lie below 1.60 V. The 30-sample clamp runs show the
-same spread (3.17). The mc record predates the long-pair sense of note
-3.18, which meets both clamp rows in the 30-sample runs, and was not
-made again.
+same spread (3.17). The record was made again with the long-pair sense
+of note 3.18 (``make mc`` at commit f6fc84a). All 100 samples now
+deliver 0.224 to 0.253 uA, with the nominal run at 0.235 uA, so no
+sample turns the shunt on, and still none reaches 1.0 uA.
 
 7.4 Selector fault lowers diode 2's drop
 ----------------------------------------
@@ -1321,3 +1322,160 @@ while h moved by 3.3 mV, and was not taken. With 30 fF on h the trip fell
 to 7 mV. Below the threshold h is fed by xcf and follows the clamp's
 nodes, which settle over 14 to 28 cycles. Neither the regulator_step,
 stress nor idle bench was run with attempt 4, since it is not placed.
+
+9.12 Fifth attempt on the threshold's mismatch and corners
+----------------------------------------------------------
+
+The eleven samples of note 9.11 that did not trip come from the
+reference. A DC operating point of attempt 4 with the kit's mismatch
+libraries (tt, VSTORE = 1.30 V, no RF, o held at VSTORE - 0.5 V in a
+scratch copy, 30 seeds) gave a threshold current of 121.5 nA with a
+standard deviation of 38.6 % (29.2 to 256.9 nA), and 12.7 mV on h. The
+beta multiplier drops only 23.5 mV (ln 2) across xres, against 3.5 and
+2.5 mV of threshold sigma in xn1 and xn2 and 4.5 mV in each 0.5/2 um
+PMOS in weak inversion, and xp3 copies a 1 um2 unit nineteen times. The
+trip moves about 100 mV for each e-fold of threshold current.
+
+Attempt 5 raised the ratio to four (xn2 four times xn1 at 8/5 um), made
+the PMOS units 2/20 um with 0.2/0.5 um self-cascodes, took 23 output
+units, 12,700 um of rppd and xa at 8/0.45 um. The same 30 seeds gave
+129.7 nA with 4.1 %, and 2.4 mV on h.
+
+Its corners were then read with o held at VSTORE - 0.5 V on scratch
+copies of the regulator_trip deck, comparing the replica's average
+current at the load point with the threshold current. Over 24 sizings
+(xa 4 and 8 um wide at 0.45 to 1 um, xn1 at 2/20, 8/5 and 8/2 um) the
+estimated trip spread by 27 mV or more over slow, typ and fast at the
+best common scale (34.9, 17.4 and 44.9 mV for xa 8/0.45 um and xn1
+8/5 um), wider than the 20 to 45 mV window before any mismatch. The
+regulator_trip bench itself found no trip within the ramp at any corner,
+because o stayed at VSTORE at the load point (the clamp was not sized
+again for the new xn1 and xa) and was still slewing at the ramp's end.
+
+With h held at exactly 0 V by an ideal source (scratch only), the
+replica carries the following average currents at the load point. Each
+100 mV more on h multiplies them by 3.0 to 3.4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.30 V
+     - 1.75 V
+   * - slow (ss, -20 C)
+     - 357 nA
+     - 303 nA
+   * - typ (tt, 25 C)
+     - 397 nA
+     - 339 nA
+   * - fast (ff, 85 C)
+     - 280 nA
+     - 197 nA
+   * - tt at -20 and 85 C, ss and ff at 25 C
+     - 403, 330, 355 and 407 nA
+     - not run
+
+A detector whose h is stiff therefore needs a threshold current that
+falls by about a fifth from slow to fast and by 15 to 30 % from 1.30 to
+1.75 V, while the beta multiplier rises 1.76 times (82, 106 and 145 nA).
+Attempt 4 lands inside its window without mismatch only because h, at
+3.4 fF, sags in every dip. Its nominal trips already span 19.5 mV of the
+25 mV window over the corners and both levels, and the 0.6/0.3 um
+replica alone has 5.2 mV of threshold sigma by the kit's coefficients,
+so no sizing of this average comparison holds the window in 30 samples.
+The table above, and a replica near 2.4 um wide (2.6 mV), are the
+starting point for a different detector. The block stays at attempt 4.
+
+9.13 Placed in the macro
+------------------------
+
+The block was placed in fanrect_limiter on a branch and run without
+mismatch, first as attempt 4 and then with three changes that the runs
+called for. xck had tied c to VSS, so a fast VSTORE rise raised xp3's
+gate drive and the threshold with it, and it now ties c to VSTORE. xhx
+at 10 um drew 1.2 to 6.5 uA whenever a switch held x low, which put the
+limiter's 1 uA onset on the detune onset (a gap near 0 mV), and at 40 um
+it draws 0.3 uA at 1.75 V and 1.5 uA at 3.0 V (typ). xres is 10,400 um
+long with 22 threshold units, which cuts the standing current to 6.5,
+8.8 and 16.9 nA at 1.5 V (slow, typ, fast) from 24.5 nA at ff 85 C and
+leaves the trips within 1 mV. The table gives ``signoff sim`` figures of
+the placed macro with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - Attempt 4
+     - Revised block
+   * - stress_held, typ, 1.75 / 1.80 / 3.0 V (1.32 V)
+     - 1.294 / 0.921 / 1.005 V
+     - 1.295 / 0.925 / 1.006 V
+   * - stress_held, slow
+     - 0.840 / 0.818 / 0.960 V
+     - 0.843 / 0.820 / 0.960 V
+   * - stress_held, fast
+     - 1.309 / 1.183 / 1.151 V
+     - 1.313 / 1.184 / 1.154 V
+   * - regulator_step, preset / from rest, typ (1.32 V)
+     - 1.318 / 1.530 V
+     - 1.262 / 1.529 V
+   * - regulator_step, slow
+     - 1.410 / 1.446 V
+     - 1.590 / 1.444 V
+   * - regulator_step, fast
+     - 1.502 / 1.540 V
+     - 1.386 / 1.537 V
+   * - clamp_leak, typ / slow / fast (50 nA)
+     - 23.6 / 12.4 / 55.8 nA
+     - 18.8 / 8.8 / 48.1 nA
+   * - clamp_leak, 30 samples at each corner
+     - not run
+     - 10 of 90 over the limit, up to 59.7 nA (fast)
+   * - load at typ and slow, match unchanged (10.8 uA)
+     - 12.56 and 10.88 uA
+     - not run
+
+stress_held is met at every corner and level. The other figures keep the
+block out of the macro. The shunt alone draws 31 nA at fast and 1.60 V,
+so the limiter has no room for the reference's current in mismatch. With
+the actuator's capacitor left out the load at typ was 13.26 uA against
+13.68 uA without the regulator (match unchanged). Scratch copies of that
+run put 0.23 uA on the replica's current (164 nA average at the load
+point) and 0.13 uA on the devices on mid1 carrying no current. A
+match search with attempt 4 placed (``python3 -m fanrect.match -j 3`` on
+the branch, 19.9 min) chose 0.34 pF and 54 nH, with a worst load of
+10.73 uA at slow and 902 MHz, against 11.26 uA without the regulator. At
+915 MHz that is 11.35 uA at slow and 12.86 uA at typ, 4 to 6 % below the
+figures without the regulator, against a budget of 2 %.
+
+The response was read from probe copies of the decks, with attempt 4
+except where the revised block is named. At 1.75 V held the switch
+reaches its on-point 38 cycles (typ) and 30 cycles (fast) after the
+depth passes the trip. The comparator node o starts at VSTORE, because
+the clamp's bias grows only with the replica current, and falls 0.55 V
+on 12 to 21 fF with tens of nanoamperes of excess, and act then needs 42
+fC from xo at up to 2.5 uA. Other sizes of xo, xad and xca and a cascode
+on xo each moved stress_held by 25 mV or less, or moved the trip out of
+its window, and a bias on act drew 39 nA or more standing. In the preset
+step at typ and slow the largest voltage is mid1's positive swing, which
+diode 2's forward drop sets while it recharges stage 1's output after
+the drop, and it comes 14 and 23 cycles after the restore with the
+watched depth still below the trip. With the revised block at slow,
+VSTORE also climbs from 1.79 to 2.24 V during the 300 settling cycles
+and to 2.46 V after the restore, because act reaches only 0.65 to 0.89
+V, where the switch at ss and -20 C barely conducts, and the shunt
+sense's detune output rises only about 0.35 V per microsecond (its
+mirrors run on the tail's nanoamperes). From rest at typ, g0 reaches
+0.52 V only after about 590 cycles, overshoots to 1.14 V and is still
+0.73 V at the end of the run, and act first reaches 0.4 V near cycle
+2040. The reference's nodes carry 0.6 pF (xcg) and 150 fF (xck) at a few
+nanoamperes.
+
+The stress run with the revised block placed gave 1.444 V at slow over
+a settled run, and no figure at typ and fast, where VSTORE peaked at 2.23
+and 2.44 V and still moved by 192 and 38 mV over the last 300 cycles.
+On probe copies of the placed runs of attempt 4, the replica's devices
+xr, xsa and xsb saw at most 1.31 V between any two terminals (typ and
+slow from rest). benches/device_stress.spice does not take them yet. The
+revised block stays in the tree unplaced. startup, wake and main were
+not run with it placed.
