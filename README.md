@@ -70,14 +70,14 @@ The RF regulator that the stress row needs is designed but not placed in the mac
 ## 3 Results
 
 The table gives each row with its limit and the worst figure over the corners. Every figure but
-the two regulator block rows comes from the clean-clone CI run of commit fc53783 (`signoff run` on both configurations, the
-typical, slow and fast corners, with 30 fixed-seed mismatch samples a corner where a row asks for
-them). The load, sens, pce, model_agreement and core_load figures and every whole-macro bench use
-the extracted core. The PGOOD rows, the clamp rows, overvolt and the limiter loop simulate the
-detector and the limiter from their schematics. The regulator rows run the regulator block from
-its schematic on reduced decks with the extracted stage, because it is not placed in the macro.
-Their figures come from `signoff sim signoff/fanrect.toml regulator_trip regulator_sense --corner
-typ,slow,fast --samples 0` on the revised block of commit b00ab5a.
+the two regulator block rows comes from the clean-clone CI run of commit fc53783 (`signoff run` on
+both configurations, the typical, slow and fast corners, with 30 fixed-seed mismatch samples a
+corner where a row asks for them). The load, sens, pce, model_agreement and core_load figures and
+every whole-macro bench use the extracted core. The PGOOD rows, the clamp rows, overvolt and the
+limiter loop simulate the detector and the limiter from their schematics. The regulator rows run
+the regulator block from its schematic on reduced decks with the extracted stage, because it is
+not placed in the macro. Their figures come from `signoff sim signoff/fanrect.toml regulator_trip
+regulator_sense --corner typ,slow,fast --samples 0` on the revised block of commit b00ab5a.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
@@ -113,26 +113,25 @@ typ,slow,fast --samples 0` on the revised block of commit b00ab5a.
 | regulator_sense | at most 2 cycles | no figure, the held value moves 2.4 to 16.6 mV for a 45 mV step | regulator block | open |
 | core_load (rectifier.toml) | at least 10.8 uA | 12.04 uA | slow, extracted | met |
 
-The typical corner gives 13.68 uA at the load point (17.8 % from the available power) and
-5.23 uA at the sensitivity point. At the band edges the slow load current is 11.35 uA (902 MHz)
-and 11.26 uA (928 MHz) (doc/records/match.rst). At slow, load and sens hold with either match
-element 2 % off, and with C_S 5 % off (10.95 uA when high), while L_P 5 % off loses the load row
-(10.04 uA low, 10.20 uA high) (doc/records/tolerance.rst). The long-pair shunt sense meets both
-clamp rows in every mismatch sample, and its detune output trips 31.7 to 47.9 mV below the
-shunt's onset in every sample (doc/design_failures.rst, 3.18). The stress row stays open. The
-pass devices drop 0.72 to 0.85 V at the 0 dBm peak current, so a diode sees more than 1.32 V
-before any storage-node clamp that the sensitivity row allows, and the shunt alone leaves VSTORE
-falling at the end of the 2400-cycle run at typ and fast. Three recorded attempts at the RF
-regulator on stage 1's forward drop in the macro missed its own rows, and it is not placed (9.9
-and 9.10 there). The block, revised after it was placed on a branch, meets regulator_trip without mismatch, but
-in 30 mismatch samples at 1.30 V 8 to 11 a corner do not trip, and its held value is slow (9.11
-to 9.13 there). Note 9.12 shows why this average comparison cannot hold its window in mismatch.
-Placed, it met stress_held at every corner and level (1.313 V at worst), but it broke clamp_leak
-in mismatch, cost 4 to 6 % of load after a new match and missed regulator_step and stress, so it
-stays out of the macro. The three planted faults are caught: the selector slip by stage_drop2 (88.2 mV against
-at most 82 mV at slow), the PGOOD tap by pgood_rise_nominal (0.999 to 1.059 V against 1.15 to
-1.60 V), both in the faults group of the same CI run, and the missing well contact by LVS of the
-core.
+The typical corner gives 13.68 uA at the load point (17.8 % from the available power) and 5.23 uA
+at the sensitivity point. At the band edges the slow load current is 11.35 uA (902 MHz) and 11.26
+uA (928 MHz) (doc/records/match.rst). At slow, load and sens hold with either match element 2 %
+off, and with C_S 5 % off (10.95 uA when high), while L_P 5 % off loses the load row (10.04 uA
+low, 10.20 uA high) (doc/records/tolerance.rst). The long-pair shunt sense meets both clamp rows
+in every mismatch sample, and its detune output trips 31.7 to 47.9 mV below the shunt's onset in
+every sample (doc/design_failures.rst, 3.18). The stress row stays open. The pass devices drop
+0.72 to 0.85 V at the 0 dBm peak current, so a diode sees more than 1.32 V before any storage-node
+clamp that the sensitivity row allows, and the shunt alone leaves VSTORE falling at the end of the
+2400-cycle run at typ and fast. Three recorded attempts at the RF regulator on stage 1's forward
+drop in the macro missed its own rows, and it is not placed (9.9 and 9.10 there). The block,
+revised after it was placed on a branch, meets regulator_trip without mismatch, but in 30 mismatch
+samples at 1.30 V 8 to 11 a corner do not trip, and its held value is slow (9.11 to 9.13 there).
+Note 9.12 shows why this average comparison cannot hold its window in mismatch. Placed, it met
+stress_held at every corner and level (1.313 V at worst), but it broke clamp_leak in mismatch,
+cost 4 to 6 % of load after a new match and missed regulator_step and stress, so it stays out of
+the macro. The three planted faults are caught: the selector slip by stage_drop2 (88.2 mV against
+at most 82 mV at slow), the PGOOD tap by pgood_rise_nominal (0.999 to 1.059 V against 1.15 to 1.60
+V), both in the faults group of the same CI run, and the missing well contact by LVS of the core.
 
 Open rows and parts not yet built are listed, with their best figure and reason, in
 `signoff/pending`, which every run prints. The datasheet, `doc/datasheet.rst`, gives the
@@ -267,9 +266,9 @@ The targets are listed below.
 
 `JOBS` (default 2) sets how many simulations run at once. The mc, stress-store, match and
 tolerance records were made again with the long-pair shunt sense (commits f6fc84a and f1f50a6),
-the mc record with `JOBS=7` and 30 stage samples, and the stress-store record gives 1.535 to
-1.576 V over the corners with VSTORE ending at 1.73 to 1.87 V. The match and tolerance figures did
-not change.
+the mc record with `JOBS=7` and 30 stage samples, and the stress-store record gives 1.535 to 1.576
+V over the corners on the extracted core, with VSTORE ending at 1.73 to 1.87 V. The match and
+tolerance figures did not change.
 
 `make plots` runs the harvest and stress sweeps on the extracted core at three corners and draws
 the datasheet's curves (`doc/pce.png`, `doc/store_current.png`, `doc/wake.png` and
