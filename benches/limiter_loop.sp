@@ -2,7 +2,8 @@ fanrect limiter_loop: phase margin of the shunt limiter loop
 *----------------------------------------------------------------------
 * limiter_loop.sp  Tian double injection at the shunt gate
 *----------------------------------------------------------------------
-* VSTORE carries the rectifier, the store and the shunt. The detector
+* VSTORE carries the rectifier, the store, its 20 fF of wiring, the
+* shunt and {cext}, an external store that defaults to none. The detector
 * and the switch are left out because their hysteresis gives the solver
 * false operating points here, and they add only about 1 uA and a few
 * tens of fF to VSTORE. The RF regulator is left out as well, because
@@ -30,6 +31,11 @@ xstore vstore 0     fanrect_store
 xsense vstore drive detune 0  fanrect_shunt_sense
 xshunt vstore gate 0      fanrect_shunt
 xmatch rf 0  fanrect_match pin=-100 freq={freq}
+cwst   vstore 0  20f
+
+* external store
+.param cext = 0
+cext   vstore 0  {max(cext, 1e-18)}
 
 * Tian probes
 vprobe drive gate  dc 0
