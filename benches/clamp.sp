@@ -24,6 +24,11 @@ edet   gcopy  0       xlim.detune  0  1
 vcopy  dcopy  0       0.1
 xcopy  dcopy  gcopy   0  0  sg13_hv_nmos  w=10u  l=0.45u
 
+* The default gmin of 1 pS is comparable with the divider's picoampere
+* currents, and with it the coarse and fine sweeps settled about 0.5 mV
+* apart in some mismatch samples, so gmin is lowered here.
+.options gmin=1e-15
+
 * swept source
 vsup   src    0       0
 rsup   src    vstore  10
