@@ -163,33 +163,84 @@ typ (902 and 928 MHz), against 10.8 uA.
 
 The limiter's DC figures come from ``signoff sim crossings/crossings.toml
 clamp --corner ss_cold_low,ff_hot_high,sf,fs --samples 0 -j 2`` on the
-limiter's schematic, with no mismatch. Every figure meets clamp_leak and
-clamp_level, and the current at 3.0 V stays under the overvolt limit of
-3.0 mA. The table gives the figures.
+limiter's schematic of commit a71ef8a, with no mismatch. Every figure
+meets clamp_leak and clamp_level, and the current at 3.0 V stays under
+the overvolt limit of 3.0 mA. The table gives the figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Current at 1.60 V (nA)
+     - Onset at 1 uA (V)
      - VSTORE at 0.5 mA (V)
      - Current at 3.0 V (mA)
+     - Detune gap (mV)
    * - ss_cold_low
-     - 2.21
-     - 1.677
+     - 2.20
+     - 1.695
+     - 1.797
      - 2.41
+     - 34.8
    * - ff_hot_high
      - 31.2
-     - 1.865
-     - 2.15
+     - 1.733
+     - 1.860
+     - 2.16
+     - 44.3
    * - sf
-     - 9.20
-     - 1.752
+     - 9.19
+     - 1.716
+     - 1.831
      - 2.23
+     - 38.9
    * - fs
      - 11.8
-     - 1.788
+     - 1.724
+     - 1.834
      - 2.35
+     - 39.9
+
+The loop's margin and ring at the same crossings come from ``signoff
+sim crossings/crossings.toml limiter_loop --corner
+ss_cold_low,ff_hot_high,sf,fs --at iclamp=1e-5,1e-4,5e-4 --at
+cext=0,1e-9,1e-8,1e-7,1e-6,1e-5 -j 2`` and the same command for
+limiter_kick with ``--at cext=1e-8,1e-7,1e-6`` (limiter schematic with
+the extracted core in limiter_loop). The smallest margin with 1 nF to
+10 uF outside is 50.0 to 51.9 deg, and 84.1 deg or more with the
+on-chip store alone. The largest ring ratio is 6.8e-4, against at most
+0.1. The table gives the smallest margin at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Smallest margin, 1 nF to 10 uF outside (deg)
+     - Case
+     - Smallest margin, on-chip store alone (deg)
+   * - ss_cold_low
+     - 51.9
+     - 10 nF, 100 uA
+     - 92.7
+   * - ff_hot_high
+     - 50.5
+     - 1 nF, 100 uA
+     - 84.1
+   * - sf
+     - 50.2
+     - 10 nF, 10 uA
+     - 90.4
+   * - fs
+     - 50.0
+     - 10 nF, 10 uA
+     - 88.9
+
+The margin was also taken in mismatch at 10 uA with 1, 10 and 100 nF
+outside, 30 samples at each of typ, slow and fast, from a scratch
+configuration that adds a 30-sample row on the limiter_loop bench. The
+smallest margins were 48.5 deg (typ), 49.7 deg (slow) and 47.4 deg
+(fast), and every sample printed a figure. The 100 and 500 uA cases
+were not run in mismatch.
 
 The stress run at the band edges came from ``signoff sim
 signoff/fanrect.toml stress --corner typ --at freq=902e6,928e6
@@ -197,7 +248,9 @@ signoff/fanrect.toml stress --corner typ --at freq=902e6,928e6
 alone. It gave 1.542 V at 902 MHz and 1.540 V at 928 MHz, with VSTORE
 peaking at 2.100 and 2.098 V, against 1.542 V at 915 MHz in the last CI
 run. The row's limit of 1.32 V is missed at both edges, as at
-915 MHz.
+915 MHz. These runs used the limiter before commit a71ef8a and were not
+made again, since the stress run with the present limiter prints no
+settled figure at 915 MHz either.
 
 5 RF regulator
 ==============

@@ -88,9 +88,11 @@ table gives each block and its content.
      - 20.2 pF of cap_cmim.
    * - fanrect_limiter
      - Matched four-diode sense with a threshold-difference trip stage
-       (2 um long pair and mirrors), driving a 24/0.5 um sg13_hv shunt
-       with 520 ohm source degeneration. The sense also gives an early
-       trip (detune) for the RF regulator's VSTORE input.
+       (2 um long pair and mirrors), a droop follower that lifts the
+       divider by a ninth of the gate, a 337 fF lead on the hv mirror and
+       150 fF of feed-forward, driving a 24/0.5 um sg13_hv shunt with
+       520 ohm source degeneration. The sense also gives an early trip
+       (detune) for the RF regulator's VSTORE input.
    * - fanrect_regulator
      - RF regulator on stage 1's forward drop, with 0.49 pF of cap_cmim
        from RF to a pair of sg13_hv switches. Designed, not placed in
@@ -222,17 +224,17 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - met
    * - stress (0 dBm, unloaded, settled)
      - at most 1.32 V
-     - 1.501 V, no settled figure at typ and fast
-     - slow, extracted
+     - no settled figure
+     - every corner, extracted
      - missed
    * - pd_leak (1.5 V, 85 C)
      - at most 200 nA
-     - 34.6 nA
+     - 34.7 nA
      - fast, extracted
      - met
    * - iq (1.5 V, no RF)
      - at most 1000 nA
-     - 363 nA
+     - 361 nA
      - typ, extracted
      - met
    * - main_typ (120 kohm on VOUT)
@@ -247,13 +249,23 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - met
    * - startup
      - at most 4000 cycles
-     - 2802 cycles
+     - 2860 cycles
      - slow, extracted
      - met
-   * - limiter_pm
+   * - limiter_pm (on-chip store alone)
      - at least 45 deg
-     - 58.7 deg
+     - 85.3 deg
      - fast, 10 uA, schematic
+     - met
+   * - limiter_pm_store (1 nF to 10 uF outside)
+     - at least 45 deg
+     - 49.1 deg
+     - fast, 10 nF, 10 uA, schematic
+     - met
+   * - limiter_ring (10 uA through 200 kohm, kicked)
+     - at most 0.1
+     - 0.0012
+     - slow, 1 uF, schematic
      - met
    * - model_agreement
      - at most 10 %
@@ -297,12 +309,12 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - met
    * - clamp_leak (1.60 V)
      - at most 50 nA
-     - 32.1 nA
+     - 32.3 nA
      - fast, 90 samples, schematic
      - met
    * - clamp_level (0.5 mA)
      - 1.60 to 1.95 V
-     - 1.689 to 1.858 V
+     - 1.755 to 1.897 V
      - 90 samples, schematic
      - met
    * - overvolt (3.0 V, no RF)
@@ -343,8 +355,13 @@ RF regulator's schematic on a reduced deck with the extracted stage.
 
 The typical corner gives 13.68 uA at the load point, 17.8 % of the
 available power, and 5.23 uA at the sensitivity point. Over the corners
-and 30 mismatch samples a corner the limiter clamps at 1.689 to 1.858 V
-at 0.5 mA and draws 32.1 nA or less at 1.60 V. The core passes the kit's
+and 30 mismatch samples a corner the limiter clamps at 1.755 to 1.897 V
+at 0.5 mA and draws 32.3 nA or less at 1.60 V. Its loop keeps at least
+45 deg of phase margin from 10 to 500 uA with any external store from
+none to 10 uF (49.1 deg at worst over the decades of limiter_pm_store,
+48.6 deg over a finer sweep of the limiter alone), and a kick of its
+feed with 10 nF to 1 uF outside dies away (limiter_ring). The clamp
+droops by about 0.11 V from 1 uA to 0.5 mA. The core passes the kit's
 DRC with zero errors and LVS in the same run, and the three planted
 faults (PGOOD tap, selector gate, well contact) are caught.
 
@@ -486,9 +503,9 @@ bench before the drop, fast to slow), and stage 3's output diode runs
 higher. The limiter bounds VSTORE at its
 clamp level, but a storage-node clamp cannot bound the device voltage
 during the climb at 0 dBm, and the stress row (at most 1.32 V over a
-settled 2400-cycle run) is missed. At slow the figure is 1.501 V. At typ
-and fast the store overshoots to 2.46 and 2.63 V and is still falling
-at the end of the run, so no figure is given. With VSTORE held by an
+settled 2400-cycle run) is missed. The store overshoots to 2.61, 2.73
+and 2.49 V (typ, slow, fast) and is still falling at the end of the
+run, so no figure is given. With VSTORE held by an
 external store at 1.75, 1.80 and 3.0 V (stress_held) the figure is 1.35
 to 1.90 V, and a field dropped to -20 dBm for 2 us and restored
 (regulator_step) gives 1.49 to 1.67 V.
@@ -512,7 +529,10 @@ voltage stays under 1.32 V at every corner (figure above), until the
 regulator is in place.
 
 With VSTORE held above the clamp by an external store, the limiter
-draws 2.1 to 2.5 mA at 3.0 V without RF (row overvolt, at most 3.0 mA).
+draws 2.1 to 2.5 mA at 3.0 V without RF once settled. The row overvolt
+(at most 3.0 mA) reads 1.62 to 2.47 mA in its window 2 to 3 us after
+VSTORE reaches 3.0 V, because at slow the shunt reaches its held 2.09 mA
+only after 4 us.
 
 9 Model
 =======
@@ -527,8 +547,8 @@ network with Q = 30. Its current at 1.30 V and -10 dBm lies within
 3.5 % of the extracted core's at every corner (row
 model_agreement, at most 10 %). The model carries the rest of the macro
 as its idle current and the limiter's DC curve. Its start-up from rest
-reads about 30 % short at slow. The limiter's draw on a fast VSTORE ramp
-is now at its capacitive floor, and the rest of the gap was not traced.
+reads about 30 % short at slow. The limiter draws about 1 uA on a fast
+VSTORE ramp, and the rest of the gap was not traced.
 The README gives the fits.
 
 10 Layout
@@ -561,9 +581,8 @@ prints them.
    * - Item
      - State
    * - stress
-     - Missed. 1.501 V at slow against at most 1.32 V at 0 dBm over a
-       settled 2400-cycle run, and no settled figure at typ and fast
-       (section 8). Three forms of the RF regulator on stage 1's forward
+     - Missed. No settled figure at any corner at 0 dBm over the
+       2400-cycle run, against at most 1.32 V (section 8). Three forms of the RF regulator on stage 1's forward
        drop were recorded, and none is placed.
    * - stress_held
      - Missed. 1.35 to 1.90 V with VSTORE held at 1.75, 1.80 and 3.0 V

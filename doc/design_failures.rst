@@ -568,6 +568,67 @@ ends at 1.895 V and drifts by 58 mV, the higher peak from xbd (note
 VSTORE below the shunt's onset through detune, and xbd stays because the
 start-up gain is certain while the stress row is open either way.
 
+3.23 Limiter loop unstable with an external store
+-------------------------------------------------
+
+With an external store on VSTORE the limiter loop had almost no phase
+margin. limiter_pm_store read -6.76 deg at worst (fast, 1 nF, 10 uA) and
+43 of its 45 cases missed 45 deg, and limiter_ring read 16.2 at typ with
+100 nF, a ring that grew 16 times over 35 ms (``signoff sim
+signoff/fanrect.toml limiter_loop limiter_kick --corner typ,slow,fast``
+on commit f425c63, limiter schematic with the extracted core). The
+trip stage integrated its nanoampere output on the shunt gate, so the
+loop's transconductance fell at 20 dB per decade from about 0.2 S at
+10 Hz to the 70 uS that xcf carries above 50 kHz (slow, 10 uA, scratch
+admittance runs of the limiter alone). With the on-chip store alone the
+crossover lies above that step. An external store moves it down to 1
+to 13 kHz, where the loop has two integrators.
+
+Over the stores that may be fitted the crossover can fall anywhere from
+a few hertz to about a megahertz, so the loop keeps 45 deg only if the
+limiter's admittance stays within 45 deg of real at every frequency. One pole and zero may then span a ratio of
+about six, and the droop that a finite DC gain leaves on the clamp is
+the shunt gate's swing from 50 nA to 0.5 mA (about 0.9 V) divided by
+that gain. The fix of 3.25 falls by about ten in two steps.
+
+3.24 Droop alone
+----------------
+
+The first attempt gave the trip stage a finite DC gain only. A
+follower on the shunt gate lifted the divider's foot by a fraction of
+its source through rhigh, and xcf was raised to between 0.2 and 2 pF.
+Over no store to 10 uF outside and 10 to 500 uA (scratch admittance runs
+of the limiter alone, typ, slow and fast) the smallest margin was 41 to
+43 deg with a droop of 150 mV from 1 uA to 0.5 mA, 45 to 49 deg with
+200 mV, and 50 to 54 deg with 250 mV. The 30-sample clamp runs of the
+old sense spread 169 mV at 0.5 mA, which leaves about 180 mV of the
+1.60 to 1.95 V window for the droop and both margins, so no droop that
+meets clamp_level held 45 deg with margin.
+
+3.25 Lead and feed-forward against the start
+--------------------------------------------
+
+A lead of 1 pF of cap_cmim on the hv branch's mirror node a, with
+486 fF of xcf and a droop of a tenth, held at least 51 deg with a droop
+of about 0.10 V, but the -10 dBm start failed at every corner
+(PGOOD never rose in the startup bench), and limiter_ramp read 199 to
+230 uA of mean draw. Below about 0.8 V of VSTORE the boost mirror xmm
+carries nothing, so xcf lifted the shunt gate to about 0.9 of VSTORE,
+and the lead's charging current passed through xpb into detune and
+spilled onto the gate. The final form uses 150 fF of xcf and 337 fF of
+lead (xcl), with a droop of a ninth, and xbe sinks from detune what xcl
+takes on a rise, as xbd does for xcf. Its margin is 49.1 deg at worst
+over the row's cases (fast, 10 nF, 10 uA), and 48.6 deg over a finer
+sweep of the store from none to 10 uF in the scratch runs. limiter_ramp
+reads 1.0 to 1.5 uA of mean draw and 5.4 uA of peak at fast, against
+0.31 to 0.63 uA and 0.75 uA before, and the start at slow takes 2860
+cycles against 2802. Twice that cancellation kept the peak under
+2.2 uA, but after a rise xmm's decaying current let xbd and xbe hold
+the gate down for microseconds, and overvolt read 0.026 mA at slow in
+its 3 to 4 us window. With the final form overvolt reads 1.62 mA at
+slow (2.09 mA before), because the shunt reaches its held 2.09 mA only
+4 us after VSTORE reaches 3.0 V.
+
 4 Benches
 =========
 
@@ -724,6 +785,15 @@ became ``ahigh - alow * x``, and the step source held the field at
 -20 dBm and then at zero. Each brace term of fanrect_match_step is now
 in parentheses. A test with one node of the device list left out
 stopped the run with an error and no figure.
+
+4.12 Clamp sweeps apart under the default gmin
+---------------------------------------------
+
+With the droop network in the sense, the clamp bench's fine sweep
+settled about 0.5 mV away from its coarse sweep in some mismatch
+samples, and up to 17 of the 30 typical samples printed no onsets. Lowering
+gmin from 1 pS, which is comparable with the divider's picoampere
+currents, to 1 fS made every sample agree, and the rows did not move.
 
 5 Layout
 ========

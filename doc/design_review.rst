@@ -346,6 +346,27 @@ sees the shunt's loop alone, and the regulator_step bench covers the path
 through the detuning. The core's sense port was renamed to mid1 in the
 same commit as every deck that named it (commit 82b075a).
 
+1.3 Later finding
+-----------------
+
+A later read of the landed macro found one more fault, which the table
+gives with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 27 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R24
+     - An external store of 1 nF to 10 uF left -6.8 deg of loop margin.
+     - critical
+     - Finite DC gain through droop, a lead, more feed-forward.
+     - limiter_pm_store 49.1 deg, limiter_ring 0.0012 (section 4).
+
 2 Stage bench
 =============
 
