@@ -162,10 +162,10 @@ typ (902 and 928 MHz), against 10.8 uA.
 =========
 
 The limiter's DC figures come from ``signoff sim crossings/crossings.toml
-clamp --corner ss_cold_low,ff_hot_high,sf,fs --samples 0 -j 2`` on the
-limiter's schematic of commit a71ef8a, with no mismatch. Every figure
-meets clamp_leak and clamp_level, and the current at 3.0 V stays under
-the overvolt limit of 3.0 mA. The table gives the figures.
+clamp --corner ss_cold_low,ff_hot_high,sf,fs --samples 0 -j 3`` on the
+limiter's schematic, with no mismatch. Every figure meets clamp_leak and
+clamp_level, and the current at 3.0 V stays under the overvolt limit of
+3.0 mA. The table gives the figures.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,7 @@ the overvolt limit of 3.0 mA. The table gives the figures.
      - 31.2
      - 1.733
      - 1.860
-     - 2.16
+     - 2.15
      - 44.3
    * - sf
      - 9.19
@@ -201,15 +201,13 @@ the overvolt limit of 3.0 mA. The table gives the figures.
      - 2.35
      - 39.9
 
-The loop's margin and ring at the same crossings come from ``signoff
-sim crossings/crossings.toml limiter_loop --corner
+The loop's margin at the same crossings comes from ``signoff sim
+crossings/crossings.toml limiter_loop --corner
 ss_cold_low,ff_hot_high,sf,fs --at iclamp=1e-5,1e-4,5e-4 --at
-cext=0,1e-9,1e-8,1e-7,1e-6,1e-5 -j 2`` and the same command for
-limiter_kick with ``--at cext=1e-8,1e-7,1e-6`` (limiter schematic with
-the extracted core in limiter_loop). The smallest margin with 1 nF to
-10 uF outside is 50.0 to 51.9 deg, and 84.1 deg or more with the
-on-chip store alone. The largest ring ratio is 6.8e-4, against at most
-0.1. The table gives the smallest margin at each crossing.
+cext=0,1e-9,1e-8,1e-7,1e-6,1e-5 -j 3`` (limiter schematic with the
+extracted core). The table gives the smallest margin at each crossing
+with 1 nF to 10 uF outside, its case, and the smallest with the on-chip
+store alone.
 
 .. list-table::
    :header-rows: 1
@@ -219,28 +217,33 @@ on-chip store alone. The largest ring ratio is 6.8e-4, against at most
      - Case
      - Smallest margin, on-chip store alone (deg)
    * - ss_cold_low
-     - 51.9
+     - 51.2
      - 10 nF, 100 uA
      - 92.7
    * - ff_hot_high
-     - 50.5
+     - 49.8
      - 1 nF, 100 uA
-     - 84.1
+     - 84.2
    * - sf
-     - 50.2
-     - 10 nF, 10 uA
+     - 50.1
+     - 1 nF, 10 uA
      - 90.4
    * - fs
      - 50.0
-     - 10 nF, 10 uA
-     - 88.9
+     - 1 nF, 10 uA
+     - 89.0
 
-The margin was also taken in mismatch at 10 uA with 1, 10 and 100 nF
-outside, 30 samples at each of typ, slow and fast, from a scratch
-configuration that adds a 30-sample row on the limiter_loop bench. The
-smallest margins were 48.5 deg (typ), 49.7 deg (slow) and 47.4 deg
-(fast), and every sample printed a figure. The 100 and 500 uA cases
-were not run in mismatch.
+The kick bench at the crossings (``signoff sim crossings/crossings.toml
+limiter_kick --corner ss_cold_low,ff_hot_high,sf,fs --samples 0 -j 3``,
+10 nF, 100 nF and 1 uF outside) gives a ring ratio of 8.7e-4 at most,
+against at most 0.1 in limiter_ring.
+
+The margin was also taken in mismatch, at 10 and 100 uA with 1, 10 and
+100 nF outside and 30 samples at each of typ, slow and fast, from a
+scratch configuration outside the project that adds a 30-sample row on
+the limiter_loop bench. All 540 runs printed a margin, and the smallest
+were 48.4 deg (typ), 49.2 deg (slow) and 48.7 deg (fast). The 500 uA
+case and the larger stores were not run in mismatch.
 
 The stress run at the band edges came from ``signoff sim
 signoff/fanrect.toml stress --corner typ --at freq=902e6,928e6

@@ -224,8 +224,8 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - met
    * - stress (0 dBm, unloaded, settled)
      - at most 1.32 V
-     - no settled figure
-     - every corner, extracted
+     - 1.706 V
+     - slow, extracted
      - missed
    * - pd_leak (1.5 V, 85 C)
      - at most 200 nA
@@ -249,22 +249,22 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - met
    * - startup
      - at most 4000 cycles
-     - 2860 cycles
+     - 2869 cycles
      - slow, extracted
      - met
    * - limiter_pm (on-chip store alone)
      - at least 45 deg
-     - 85.3 deg
+     - 85.4 deg
      - fast, 10 uA, schematic
      - met
    * - limiter_pm_store (1 nF to 10 uF outside)
      - at least 45 deg
-     - 49.1 deg
-     - fast, 10 nF, 10 uA, schematic
+     - 49.9 deg
+     - typ, 1 nF, 10 uA, schematic
      - met
    * - limiter_ring (10 uA through 200 kohm, kicked)
      - at most 0.1
-     - 0.0012
+     - 0.00093
      - slow, 1 uF, schematic
      - met
    * - model_agreement
@@ -309,12 +309,12 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - met
    * - clamp_leak (1.60 V)
      - at most 50 nA
-     - 32.3 nA
+     - 32.5 nA
      - fast, 90 samples, schematic
      - met
    * - clamp_level (0.5 mA)
      - 1.60 to 1.95 V
-     - 1.755 to 1.897 V
+     - 1.769 to 1.902 V
      - 90 samples, schematic
      - met
    * - overvolt (3.0 V, no RF)
@@ -355,13 +355,14 @@ RF regulator's schematic on a reduced deck with the extracted stage.
 
 The typical corner gives 13.68 uA at the load point, 17.8 % of the
 available power, and 5.23 uA at the sensitivity point. Over the corners
-and 30 mismatch samples a corner the limiter clamps at 1.755 to 1.897 V
-at 0.5 mA and draws 32.3 nA or less at 1.60 V. Its loop keeps at least
-45 deg of phase margin from 10 to 500 uA with any external store from
-none to 10 uF (49.1 deg at worst over the decades of limiter_pm_store,
-48.6 deg over a finer sweep of the limiter alone), and a kick of its
-feed with 10 nF to 1 uF outside dies away (limiter_ring). The clamp
-droops by about 0.11 V from 1 uA to 0.5 mA. The core passes the kit's
+and 30 mismatch samples a corner the limiter clamps at 1.769 to 1.902 V
+at 0.5 mA and draws 32.5 nA or less at 1.60 V. The clamp droops by
+about 0.11 V from 1 uA to 0.5 mA. Its loop keeps at least 49.9 deg of
+phase margin from 10 to 500 uA with the on-chip store alone or with
+1 nF to 10 uF outside (limiter_pm and limiter_pm_store), and a kick of
+its feed with 10 nF to 1 uF outside dies away (limiter_ring). At the
+corner crossings the smallest margin is 49.8 deg, and in 30 mismatch
+samples a corner at 10 and 100 uA it is 48.4 deg (doc/crossings.rst). The core passes the kit's
 DRC with zero errors and LVS in the same run, and the three planted
 faults (PGOOD tap, selector gate, well contact) are caught.
 
@@ -503,9 +504,10 @@ bench before the drop, fast to slow), and stage 3's output diode runs
 higher. The limiter bounds VSTORE at its
 clamp level, but a storage-node clamp cannot bound the device voltage
 during the climb at 0 dBm, and the stress row (at most 1.32 V over a
-settled 2400-cycle run) is missed. The store overshoots to 2.61, 2.73
-and 2.49 V (typ, slow, fast) and is still falling at the end of the
-run, so no figure is given. With VSTORE held by an
+settled 2400-cycle run) is missed. The store overshoots to 2.34, 2.44
+and 2.21 V (typ, slow, fast) and settles at 2.04, 2.16 and 1.93 V, where
+the limiter's droop holds it, and the figure is 1.624, 1.706 and
+1.516 V. With VSTORE held by an
 external store at 1.75, 1.80 and 3.0 V (stress_held) the figure is 1.35
 to 1.90 V, and a field dropped to -20 dBm for 2 us and restored
 (regulator_step) gives 1.49 to 1.67 V.
@@ -529,10 +531,7 @@ voltage stays under 1.32 V at every corner (figure above), until the
 regulator is in place.
 
 With VSTORE held above the clamp by an external store, the limiter
-draws 2.1 to 2.5 mA at 3.0 V without RF once settled. The row overvolt
-(at most 3.0 mA) reads 1.62 to 2.47 mA in its window 2 to 3 us after
-VSTORE reaches 3.0 V, because at slow the shunt reaches its held 2.09 mA
-only after 4 us.
+draws 2.1 to 2.5 mA at 3.0 V without RF (row overvolt, at most 3.0 mA).
 
 9 Model
 =======
@@ -547,8 +546,8 @@ network with Q = 30. Its current at 1.30 V and -10 dBm lies within
 3.5 % of the extracted core's at every corner (row
 model_agreement, at most 10 %). The model carries the rest of the macro
 as its idle current and the limiter's DC curve. Its start-up from rest
-reads about 30 % short at slow. The limiter draws about 1 uA on a fast
-VSTORE ramp, and the rest of the gap was not traced.
+reads about 30 % short at slow. The limiter draws about 1.3 uA on a
+fast VSTORE ramp, and the rest of the gap was not traced.
 The README gives the fits.
 
 10 Layout
@@ -581,8 +580,8 @@ prints them.
    * - Item
      - State
    * - stress
-     - Missed. No settled figure at any corner at 0 dBm over the
-       2400-cycle run, against at most 1.32 V (section 8). Three forms of the RF regulator on stage 1's forward
+     - Missed. 1.706 V at slow against at most 1.32 V at 0 dBm over a
+       settled 2400-cycle run (section 8). Three forms of the RF regulator on stage 1's forward
        drop were recorded, and none is placed.
    * - stress_held
      - Missed. 1.35 to 1.90 V with VSTORE held at 1.75, 1.80 and 3.0 V

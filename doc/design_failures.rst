@@ -617,17 +617,24 @@ carries nothing, so xcf lifted the shunt gate to about 0.9 of VSTORE,
 and the lead's charging current passed through xpb into detune and
 spilled onto the gate. The final form uses 150 fF of xcf and 337 fF of
 lead (xcl), with a droop of a ninth, and xbe sinks from detune what xcl
-takes on a rise, as xbd does for xcf. Its margin is 49.1 deg at worst
-over the row's cases (fast, 10 nF, 10 uA), and 48.6 deg over a finer
-sweep of the store from none to 10 uF in the scratch runs. limiter_ramp
-reads 1.0 to 1.5 uA of mean draw and 5.4 uA of peak at fast, against
-0.31 to 0.63 uA and 0.75 uA before, and the start at slow takes 2860
-cycles against 2802. Twice that cancellation kept the peak under
-2.2 uA, but after a rise xmm's decaying current let xbd and xbe hold
-the gate down for microseconds, and overvolt read 0.026 mA at slow in
-its 3 to 4 us window. With the final form overvolt reads 1.62 mA at
-slow (2.09 mA before), because the shunt reaches its held 2.09 mA only
-4 us after VSTORE reaches 3.0 V.
+takes on a rise, as xbd does for xcf. Driven from the boost mirror's
+node m, xbd and xbe held the gate down for microseconds after a fast
+rise, while xmm's current decayed, and overvolt read 1.62 mA at slow in
+its window against 2.09 mA before (0.026 mA with twice that
+cancellation). They now have their own detector (xcc and xmk) with
+xlk, a copy of the tail device on n2, which drains it at the VSTORE of
+an overvoltage and carries nanoamperes during a start, and overvolt
+reads 2.09 to 2.48 mA again. A leak on node m itself cut the tail boost
+and gave 1.38 mA at slow. xlk's gate on n2 lowered the margin to
+47.4 deg, and xcu, raised from 24 to 74 fF, brought it to 49.9 deg at
+worst over the row's cases (typ, 1 nF, 10 uA). limiter_ramp now reads
+1.28 to 1.35 uA of mean draw and 2.5 uA of peak, against 0.31 to
+0.63 uA and 0.75 uA before, and the start at slow takes 2869 cycles
+against 2802. At 0 dBm with the on-chip store alone the store now
+settles within the 2400-cycle stress run at every corner, at 2.04, 2.16
+and 1.93 V (typ, slow, fast), where the droop holds it above the old
+clamp, and the stress figure is 1.624, 1.706 and 1.516 V, against
+1.501 V at slow and no settled figure at typ and fast before.
 
 4 Benches
 =========

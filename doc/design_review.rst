@@ -365,7 +365,7 @@ gives with its fix.
      - An external store of 1 nF to 10 uF left -6.8 deg of loop margin.
      - critical
      - Finite DC gain through droop, a lead, more feed-forward.
-     - limiter_pm_store 49.1 deg, limiter_ring 0.0012 (section 4).
+     - limiter_pm_store 49.9 deg, limiter_ring 0.00093 (section 4).
 
 2 Stage bench
 =============

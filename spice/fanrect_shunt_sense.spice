@@ -33,7 +33,7 @@ xc4   vstore  n3   cap_cmim  w=10u  l=10u   $ 150 fF, large against the tap load
 xc3   n3      n2   cap_cmim  w=10u  l=10u   $ same as xc4
 xc2   n2      n1   cap_cmim  w=10u  l=10u   $ same as xc4
 xc1   n1      fb   cap_cmim  w=10u  l=10u   $ same as xc4
-xcu   vstore  n2   cap_cmim  w=4u   l=4u    $ 24 fF, balances the gate load on n2 at ss -20 C
+xcu   vstore  n2   cap_cmim  w=7u   l=7u    $ 74 fF, against the gate loads on n2, sized for the loop's margin
 
 *----------------------------------------------------------------------
 * threshold-difference pair
@@ -50,15 +50,22 @@ xtl   sp    n2    vss   vss   sg13_hv_nmos  w=0.15u l=50u    $ tail, 1 nA at ss 
 * rise boost and cancellation
 *----------------------------------------------------------------------
 * Rising VSTORE pushes current through xcb into xmm, and xt2 adds ten
-* times that to the tail, so the pair follows a power-up edge. xbd and
-* xbe sink from drive and detune what xcf and xcl feed into them on a
-* rise, so the shunt stays off during a start. xmm carries nothing at
-* rest, so none of this acts on the loop.
+* times that to the tail, so the pair follows a power-up edge. xmm and
+* xmk carry nothing at rest, so none of this acts on the loop.
 xcb   vstore  m    cap_cmim  w=6u  l=6u             $ 54 fF, boost of 0.3 uA at 0.6 mV/ns
 xmm   m     m     vss   vss   sg13_hv_nmos  w=0.3u  l=1u     $ boost mirror input
 xt2   sp    m     vss   vss   sg13_hv_nmos  w=3u    l=1u     $ ten times xmm
-xbd   drive m     vss   vss   sg13_hv_nmos  w=0.83u l=1u     $ xcf over xcb times xmm
-xbe   detune m    vss   vss   sg13_hv_nmos  w=1.87u l=1u     $ xcl over xcb times xmm
+
+* xbd and xbe sink from drive and detune what xcf and xcl feed into
+* them on a rise, so the shunt stays off during a start. Their own
+* detector has xlk, which drains k at the VSTORE of an overvoltage, so
+* that they do not hold the gate down after a fast rise above the clamp.
+* During a start xlk carries nanoamperes.
+xcc   vstore  k    cap_cmim  w=6u  l=6u             $ 54 fF, as xcb
+xmk   k     k     vss   vss   sg13_hv_nmos  w=0.3u  l=1u     $ as xmm
+xlk   k     n2    vss   vss   sg13_hv_nmos  w=0.15u l=50u    $ as xtl, nanoamperes during a start
+xbd   drive k     vss   vss   sg13_hv_nmos  w=0.83u l=1u     $ xcf over xcc times xmk
+xbe   detune k    vss   vss   sg13_hv_nmos  w=1.87u l=1u     $ xcl over xcc times xmk
 
 *----------------------------------------------------------------------
 * output mirrors

@@ -39,7 +39,7 @@ The macro's pins are listed below. Logic levels of PD and PGOOD are referred to 
 | PGOOD  | output    | High from the rising threshold down to the falling threshold, held low while the divider carries no current, and forced low by PD. |
 | VSS    | ground    | Substrate and return. |
 
-The limiter clamps VSTORE at 1.75 to 1.90 V at 0.5 mA over the corners and 30 mismatch samples a corner, and draws 32.3 nA or less at 1.60 V (clamp bench, CI run of section 3, limiter schematic). Its loop keeps at least 49 deg of phase margin from 10 to 500 uA with the on-chip store alone or with an external store of 1 nF to 10 uF (rows limiter_pm and limiter_pm_store). Above the clamp its current grows about
+The limiter clamps VSTORE at 1.77 to 1.90 V at 0.5 mA over the corners and 30 mismatch samples a corner, and draws 32.5 nA or less at 1.60 V (clamp bench, CI run of section 3, limiter schematic). Its loop keeps at least 49.9 deg of phase margin from 10 to 500 uA with the on-chip store alone or with an external store of 1 nF to 10 uF (rows limiter_pm and limiter_pm_store). Above the clamp its current grows about
 linearly, set by 520 ohm in the shunt's source, to 2.1 to 2.5 mA at 3.0 V without RF. An
 external store charged above the clamp is therefore drained to the clamp level.
 
@@ -54,7 +54,7 @@ Every block is one hand-written ngspice subcircuit in `spice/`, and the top leve
 | fanrect_rectifier | spice/fanrect_rectifier.spice | Three stages in series, the first from VSS, with stage 1's middle node (mid1) and the six wells as ports. Drawn, 99.6 x 76.6 um. |
 | fanrect_stage_wells, fanrect_wells | spice/fanrect_stage_wells.spice, spice/fanrect_wells.spice | The well-to-substrate junctions of the drawn wells (11.95 x 4.62 um each), beside a stage or the core. |
 | fanrect_store | spice/fanrect_store.spice | 20.2 pF of cap_cmim in eight units. |
-| fanrect_limiter | spice/fanrect_limiter.spice | fanrect_shunt_sense (trip at VSTORE / 4 equal to the gate-voltage difference of a 4.3/2 um hv and a 2/2 um lv NMOS, 2 um long mirrors, a droop follower that lifts the divider by a ninth of the gate, a 337 fF lead on the hv mirror and 150 fF of feed-forward to the gate) driving fanrect_shunt (24/0.5 um hv shunt with 520 ohm source degeneration). The sense also gives detune, an early trip 33 to 47 mV below the shunt's for the RF regulator's VSTORE input. |
+| fanrect_limiter | spice/fanrect_limiter.spice | fanrect_shunt_sense (trip at VSTORE / 4 equal to the gate-voltage difference of a 4.3/2 um hv and a 2/2 um lv NMOS, 2 um long mirrors, a droop follower that lifts the divider by a ninth of the gate, a 337 fF lead on the hv mirror and 150 fF of feed-forward to the gate) driving fanrect_shunt (24/0.5 um hv shunt with 520 ohm source degeneration). The sense also gives detune, an early trip 34 to 44 mV below the shunt's for the RF regulator's VSTORE input. |
 | fanrect_regulator | spice/fanrect_regulator.spice | RF regulator on stage 1's forward drop: a 0.6/0.3 um replica of the pass device into mid1, a beta-multiplier threshold, and 0.49 pF of cap_cmim from RF to a pair of hv switches. Not placed in fanrect_limiter, because it misses regulator_sense, its trip does not hold over mismatch, and placed it breaks clamp_leak in mismatch and costs 4 to 6 % of load (section 3). |
 | fanrect_pgood | spice/fanrect_pgood.spice | PD header, 5 Mohm rhigh and rppd divider with speed-up caps and a diode-connected hv NMOS foot, current comparator with hysteresis and a falling-edge boost, NOR output, PD keeper and bleed. |
 | fanrect_switch | spice/fanrect_switch.spice | hv PD inverter and NAND driving a 40/0.45 um hv PMOS pass switch. |
@@ -88,15 +88,15 @@ regulator_sense --corner typ,slow,fast --samples 0` on the revised block of comm
 | pgood_fall | 0.80 to 1.20 V | 0.931 to 1.134 V | 90 runs, schematic | met |
 | pgood_hyst | at least 150 mV | 305 mV | 90 runs, schematic | met |
 | wake | at most 500 cycles | 242 cycles | fast, extracted | met |
-| stress | at most 1.32 V | no settled figure at any corner | extracted | open |
+| stress | at most 1.32 V | 1.706 V | slow, extracted | open |
 | pd_leak | at most 200 nA | 34.7 nA | fast, 85 C | met |
 | iq | at most 1000 nA | 361 nA | typ | met |
 | main_typ | at least 1.30 V | 1.466 V | typ, extracted | met |
 | main | at least 1.30 V | 1.345 V | slow, extracted | met |
-| startup | at most 4000 cycles | 2860 cycles | slow, extracted | met |
-| limiter_pm | at least 45 deg | 85.3 deg | fast, 10 uA, on-chip store alone | met |
-| limiter_pm_store | at least 45 deg | 49.1 deg | fast, 10 nF outside, 10 uA | met |
-| limiter_ring | at most 0.1 | 0.0012 | slow, 1 uF outside | met |
+| startup | at most 4000 cycles | 2869 cycles | slow, extracted | met |
+| limiter_pm | at least 45 deg | 85.4 deg | fast, 10 uA, on-chip store alone | met |
+| limiter_pm_store | at least 45 deg | 49.9 deg | typ, 1 nF outside, 10 uA | met |
+| limiter_ring | at most 0.1 | 0.00093 | slow, 1 uF outside | met |
 | model_agreement | at most 10 % | 3.50 % | fast, model against extracted | met |
 | pce (stretch) | at least 30 % | 17.8 % | typ, extracted | missed |
 | mc_sens (stretch) | at least 0.95 | 0 of 100 | slow, -20 C, extracted | missed |
@@ -105,8 +105,8 @@ regulator_sense --corner typ,slow,fast --samples 0` on the revised block of comm
 | pd_release | at most 5 us | 1.28 us | slow | met |
 | collapse | 0.80 to 1.20 V | 0.936 V | fast, extracted | met |
 | collapse_open, collapse_edges | switch open, 0 edges | open, 0 | every corner | met |
-| clamp_leak | at most 50 nA | 32.3 nA | fast, 90 runs, schematic | met |
-| clamp_level | 1.60 to 1.95 V | 1.755 to 1.897 V | 90 runs, schematic | met |
+| clamp_leak | at most 50 nA | 32.5 nA | fast, 90 runs, schematic | met |
+| clamp_level | 1.60 to 1.95 V | 1.769 to 1.902 V | 90 runs, schematic | met |
 | overvolt | at most 3.0 mA | 2.47 mA | fast | met |
 | stage_drop2 | at most 82 mV | 77.3 mV | slow, extracted stage | met |
 | stress_held | at most 1.32 V | 1.901 V (1.353 V at best) | slow, 3.0 V held, extracted | open |
@@ -120,14 +120,14 @@ at the sensitivity point. At the band edges the slow load current is 11.35 uA (9
 uA (928 MHz) (doc/records/match.rst). At slow, load and sens hold with either match element 2 %
 off, and with C_S 5 % off (10.95 uA when high), while L_P 5 % off loses the load row (10.04 uA
 low, 10.20 uA high) (doc/records/tolerance.rst). The shunt sense meets both clamp rows in every
-mismatch sample, and its detune output trips 33.3 to 46.6 mV below the shunt's onset in every
-sample. Its loop keeps 49.1 deg at worst with 1 nF to 10 uF outside (limiter_pm_store), at least
-50.0 deg at the corner crossings and 47.4 deg at worst in 30 mismatch samples a corner at 10 uA
-(doc/crossings.rst, section 4). The price is a droop of about 0.11 V from 1 uA to 0.5 mA and a
-slower turn-on after a fast rise (doc/design_failures.rst, 3.23 to 3.25). The stress row stays
-open. The pass devices drop 0.72 to 0.85 V at the 0 dBm peak current, so a diode sees more than
-1.32 V before any storage-node clamp that the sensitivity row allows, and the shunt alone leaves
-VSTORE falling at the end of the 2400-cycle run at every corner, after peaks of 2.49 to 2.73 V. Three recorded attempts at the RF regulator on stage 1's forward
+mismatch sample, and its detune output trips 33.9 to 44.0 mV below the shunt's onset in every
+sample. Its loop keeps 49.9 deg at worst with 1 nF to 10 uF outside (limiter_pm_store), 49.8 deg
+at the corner crossings and 48.4 deg at worst in 30 mismatch samples a corner at 10 and 100 uA
+(doc/crossings.rst, section 4). The price is a droop of about 0.11 V from 1 uA to 0.5 mA, which
+continues above it (doc/design_failures.rst, 3.23 to 3.25). The stress row stays open. The pass
+devices drop 0.72 to 0.85 V at the 0 dBm peak current, so a diode sees more than 1.32 V before
+any storage-node clamp that the sensitivity row allows, and with the shunt alone VSTORE settles
+at 1.93 to 2.16 V at 0 dBm. Three recorded attempts at the RF regulator on stage 1's forward
 drop in the macro missed its own rows, and it is not placed (9.9 and 9.10 there). The block,
 revised after it was placed on a branch, meets regulator_trip without mismatch, but in 30 mismatch
 samples at 1.30 V 8 to 11 a corner do not trip, and its held value is slow (9.11 to 9.13 there).
@@ -243,11 +243,11 @@ gives 13.56, 11.82 and 15.71 uA into the store at -10 dBm and 1.30 V (typ, slow,
 against 5.23 and 3.71 uA, and 17.6 % PCE at typ against 17.8 %. From rest at -10 dBm it holds
 VOUT at 1.484, 1.367 and 1.617 V (main bench 1.466 V at typ and 1.345 V at slow). The wake-up is
 the weakest part. The model raises PGOOD after 1738, 1982 and 1489 cycles (typ, slow, fast), and
-the startup bench took 2860 cycles at slow in the CI run of section 3. The core bench at slow gave 16.55 and 14.60 uA at
+the startup bench took 2869 cycles at slow in the CI run of section 3. The core bench at slow gave 16.55 and 14.60 uA at
 0.6 and 0.9 V, against the model's 16.19 and 14.39 uA. The gap lies in the rest of the macro,
 which the model carries only as its idle current, so the model's start-up time reads about 30 %
 short at slow. The limiter's draw on a VSTORE ramp at the start's rate, once 4.7 uA near 1.2 V at
-slow, is now 1.0 uA there (doc/design_failures.rst, 3.21 and 3.25), and the rest of the gap was
+slow, is now 1.3 uA there (doc/design_failures.rst, 3.21 and 3.25), and the rest of the gap was
 not traced (6.5 there).
 
 ## 7 Records
