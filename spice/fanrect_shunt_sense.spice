@@ -9,10 +9,10 @@
 * The shunt's loop must hold its margin with any external store on
 * VSTORE, whose capacitance then sets the crossover anywhere from a few
 * hertz to about a megahertz. The loop's transconductance therefore falls
-* from DC to high frequency by no more than about ten, in two steps: the
-* droop follower lifts the divider by a ninth of the gate, which ends the
-* trip stage's integration, and xcl adds a lead in the hv branch. xcf then
-* carries the gate at high frequency.
+* from DC to high frequency by no more than about ten, in two steps. The
+* droop follower lifts the divider by a ninth of its source, which ends
+* the trip stage's integration, and xcl adds a lead in the hv branch. xcf
+* then carries the gate at high frequency.
 
 .subckt fanrect_shunt_sense vstore drive detune vss
 
