@@ -77,8 +77,8 @@ def harvest():
 # pgood
 #----------------------------------------------------------------------
 
-def pgood():
-    data = waveform("pgood", ["v(vstore)", "v(pgood)"])
+def pgood(bench="pgood"):
+    data = waveform(bench, ["v(vstore)", "v(pgood)"])
     edges = measure.logic_edges(data["time"], data["v(pgood)"], data["v(vstore)"], LOGIC_FLOOR_V)
     rises = [edge for edge in edges if edge[1] == "rise"]
     falls = [edge for edge in edges if edge[1] == "fall"]
@@ -198,6 +198,7 @@ def collapse():
 BENCHES = {
     "harvest": harvest,
     "pgood": pgood,
+    "pgood_static": lambda: pgood("pgood_static"),
     "wake": wake,
     "startup": startup,
     "main": main_bench,

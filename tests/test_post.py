@@ -113,6 +113,13 @@ def test_pgood_thresholds_from_a_clean_sweep(bench_env, capsys):
     assert found["extra_edges"] == 0
 
 
+def test_pgood_static_reads_its_own_waveform(bench_env, capsys):
+    write(bench_env, "pgood_static", sweep(1.45, 1.15))
+    assert post.run(["pgood_static"]) == 0
+    found = figures(capsys)
+    assert found["fall_v"] == pytest.approx(1.15, abs=2e-3)
+
+
 def test_pgood_counts_a_false_high_at_low_vstore(bench_env, capsys):
     write(bench_env, "pgood", sweep(1.38, 1.00, false_high_below=0.6))
     assert post.run(["pgood"]) == 0
