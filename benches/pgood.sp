@@ -27,11 +27,13 @@ rramp   ramp   vstore 1k
 vpd     pdrive 0      0
 rpd     pdrive pd     10k
 
-* The step is capped at 20 ns. With the default cap about one mismatch
-* sample in twenty stalls at a PGOOD edge on node top, with the upper
-* rhigh segment's model implicated.
+* The step is capped at 20 ns and held to first order. With the default
+* cap about one mismatch sample in twenty stalls at a PGOOD edge on node
+* top, with the upper rhigh segment's model implicated, and with the cap
+* alone one in ninety still did.
 .control
 set num_threads=1
+option maxord=1
 tran 50n 200u 0 20n
 set wr_singlescale
 set wr_vecnames

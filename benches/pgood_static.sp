@@ -39,11 +39,12 @@ rramp   ramp   vstore 1k
 .save v(vstore) v(pgood)
 
 * The step is capped at 1 us, a tenth of a millivolt at the rate used.
-* With the default truncation tolerance 5 of 30 samples at ss and 85 C
-* stopped with "timestep too small" on node top at the falling edge,
-* and others read it up to 2.6 mV off a run capped at 0.2 us. With
-* trtol=1 the two agree to 0.01 mV.
-.options trtol=1
+* With the default truncation tolerance and integration order some runs
+* stopped with "timestep too small" on node top at a PGOOD edge, and
+* others read the edge up to 2.6 mV off a run capped at 0.2 us. With
+* trtol=1 and first-order steps the two agree to 0.01 mV, and none of
+* 180 runs, 30 samples at each process corner at -20 and 85 C, stopped.
+.options trtol=1 maxord=1
 .tran 1u {t4} 0 1u
 
 .control

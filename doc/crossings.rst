@@ -43,12 +43,13 @@ project's corners. The table gives each crossing.
 
 The detector figures come from
 ``signoff sim crossings/crossings.toml pgood collapse idle --corner
-ss_cold_low,ff_hot_high,sf,fs --samples 0 -j 1`` on the schematic, with
-the whole macro's schematic core in collapse and idle, before the core
-was drawn. At ff_hot_high the lowest VSTORE was also run
-(``--at vdd=0.8``) and gave iq 117 nA and pd_leak 12.5 nA. Every run
-showed no extra PGOOD edge and an open switch after the fall, and every
-row is met.
+ss_cold_low,ff_hot_high,sf,fs --samples 0 -j 4``, with the detector's
+schematic and, in collapse and idle, the extracted core, on the tree of
+the reference split of design failures 2.11. At ff_hot_high the lowest
+VSTORE was also run (``--at vdd=0.8``) and gave iq 117 nA and pd_leak
+12.5 nA. Every run showed no extra PGOOD edge and an open switch after
+the fall, and every row is met. The rising and falling figures are the
+pgood bench's 18 V/ms sweep.
 
 .. list-table::
    :header-rows: 1
@@ -61,35 +62,74 @@ row is met.
      - iq (nA)
      - pd_leak (nA)
    * - ss_cold_low
-     - 1.417
-     - 1.063
-     - 354
-     - 0.919
-     - 378
+     - 1.416
+     - 0.990
+     - 426
+     - 0.895
+     - 375
      - 9.7
    * - ff_hot_high
      - 1.371
-     - 1.004
-     - 367
-     - 1.028
-     - 401
+     - 0.929
+     - 442
+     - 1.003
+     - 392
      - 34.7
    * - sf
      - 1.422
-     - 1.065
-     - 357
-     - 0.999
-     - 348
+     - 0.992
+     - 429
+     - 0.981
+     - 339
      - 19.0
    * - fs
      - 1.351
-     - 1.003
-     - 348
-     - 0.973
-     - 377
-     - 17.9
+     - 0.931
+     - 419
+     - 0.949
+     - 368
+     - 17.8
 
 The pd_leak row forces 85 C, so pd_leak was not taken cold.
+
+The static thresholds come from the pgood_static bench (0.1 V/ms), with
+30 mismatch samples at each process corner at both ends of -20 to 85 C,
+each with its own corner's passives: ``signoff sim signoff/fanrect.toml
+pgood_static --corner typ,slow,fast --at temp=-20,85 -j 5``. Every one
+of the 180 runs lies within the specification's limits for both
+thresholds and the hysteresis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature
+     - Rising (V)
+     - Falling (V)
+     - Hysteresis (mV)
+   * - tt, -20 C
+     - 1.246 to 1.379
+     - 0.926 to 1.056
+     - 283 to 353
+   * - tt, 85 C
+     - 1.362 to 1.474
+     - 0.959 to 1.074
+     - 368 to 429
+   * - ss, -20 C
+     - 1.300 to 1.433
+     - 0.981 to 1.113
+     - 282 to 352
+   * - ss, 85 C
+     - 1.426 to 1.539
+     - 1.019 to 1.137
+     - 371 to 432
+   * - ff, -20 C
+     - 1.183 to 1.315
+     - 0.865 to 0.991
+     - 283 to 353
+   * - ff, 85 C
+     - 1.284 to 1.394
+     - 0.889 to 0.999
+     - 362 to 422
 
 3 Rectifier stage
 =================

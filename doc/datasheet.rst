@@ -204,17 +204,22 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - met
    * - pgood_rise_nominal
      - 1.15 to 1.60 V
-     - 1.363 to 1.401 V
+     - 1.362 to 1.401 V
      - three corners, schematic
      - met
    * - pgood_fall
      - 0.80 to 1.20 V
-     - 0.931 to 1.134 V
+     - 0.852 to 1.065 V
      - 90 samples, schematic
+     - met
+   * - pgood_fall_hot (0.1 V/ms sweep)
+     - 0.80 to 1.20 V
+     - 1.019 to 1.137 V
+     - ss at 85 C, 30 samples, schematic
      - met
    * - pgood_hyst
      - at least 150 mV
-     - 305 mV
+     - 368 mV
      - slow, schematic
      - met
    * - wake (from 1.65 V, -10 dBm)
@@ -234,7 +239,7 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - met
    * - iq (1.5 V, no RF)
      - at most 1000 nA
-     - 361 nA
+     - 353 nA
      - typ, extracted
      - met
    * - main_typ (120 kohm on VOUT)
@@ -249,7 +254,7 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - met
    * - startup
      - at most 4000 cycles
-     - 2869 cycles
+     - 2868 cycles
      - slow, extracted
      - met
    * - limiter_pm (on-chip store alone)
@@ -299,7 +304,7 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - met
    * - collapse
      - 0.80 to 1.20 V
-     - 0.936 to 0.988 V
+     - 0.887 to 0.966 V
      - fast and typ, extracted
      - met
    * - collapse_open, collapse_edges
@@ -354,7 +359,10 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - met
 
 The typical corner gives 13.68 uA at the load point, 17.8 % of the
-available power, and 5.23 uA at the sensitivity point. Over the corners
+available power, and 5.23 uA at the sensitivity point. On a 0.1 V/ms
+sweep, in 30 mismatch samples at tt, ss and ff at -20 and 85 C, PGOOD
+rises at 1.183 to 1.539 V and falls at 0.865 to 1.137 V
+(doc/crossings.rst, section 2). Over the corners
 and 30 mismatch samples a corner the limiter clamps at 1.769 to 1.902 V
 at 0.5 mA and draws 32.5 nA or less at 1.60 V. The clamp droops by
 about 0.11 V from 1 uA to 0.5 mA. Its loop keeps at least 49.9 deg of

@@ -127,7 +127,12 @@ About one pgood run in twenty stopped with "timestep too small" on node
 top at a PGOOD edge, with the upper rhigh segment's model implicated.
 Tighter tolerances, trapezoidal integration and several circuit changes
 only moved the stall to other samples. The pgood bench now caps the step
-at 20 ns and carries the storage capacitor on VSTORE.
+at 20 ns and carries the storage capacitor on VSTORE. After the reference
+split of 2.11 one run in 90 stalled again with the cap alone, so the bench
+also holds the integration to first order (maxord=1), which moved that
+sample's figures by under 0.2 mV against a 10 ns cap. The pgood_static
+bench holds its 1 us steps to first order with trtol=1 for the same
+stall.
 
 2.9 PGOOD late on a fast collapse
 ---------------------------------
@@ -190,6 +195,32 @@ but leakage. At the slow corner the wake bench's operating point then
 failed, ngspice fell back to a transient operating point, the limiter
 started tripped, VSTORE fell from 1.65 V to 0.7 V and PGOOD never rose.
 The wake and release benches now give Newton a start at fb (section 4.6).
+
+2.11 Falling threshold high at ss and 85 C
+------------------------------------------
+
+The reference split (xref 7 um, xrefhys 6 um) was set on the pgood
+bench, whose 18 V/ms sweep reads the falling edge 34 to 47 mV below the
+static threshold, at the three corners, which pair ss with -20 C and ff
+with 85 C. The static threshold rises with temperature at every process
+corner, so with nominal devices it spanned 0.991 V (ff, -20 C) to
+1.157 V (ss, 85 C) on a 0.1 V/ms sweep, centred 74 mV above the middle
+of 0.80 to 1.20 V. With a sigma of 27 mV there, samples 23 and 4 of 30
+at ss and 85 C fell at 1.218 and 1.204 V (``signoff sim
+signoff/fanrect.toml pgood_static``, row pgood_fall_hot, schematic).
+
+The cause is the split, not the sense: the mismatch sigma (26 to 31 mV
+over the six process and temperature ends) and the rising threshold were
+within their budgets. The legs now take 5.8 and 7.2 um, the same 13 um in
+all, so the rising threshold moved by under 1 mV and the falling one by
+62 to 80 mV. The splits 6/7 and 5.5/7.5 um put the nominal falling
+threshold at 0.940 to 1.092 V and 0.912 to 1.056 V; 5.8/7.2 um gives
+0.929 to 1.078 V, the most even margin to both limits. In 30 samples at
+each of ss, tt and ff at -20 and 85 C (``signoff sim
+signoff/fanrect.toml pgood_static --corner typ,slow,fast --at
+temp=-20,85``) the falling threshold lies at 0.865 to 1.137 V, the rising
+one at 1.183 to 1.539 V and the hysteresis at 281.8 mV or more. The larger
+hysteresis lowers the collapse figure at fast from 0.936 to 0.887 V.
 
 3 Limiter
 =========

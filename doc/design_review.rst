@@ -349,8 +349,8 @@ same commit as every deck that named it (commit 82b075a).
 1.3 Later finding
 -----------------
 
-A later read of the landed macro found one more fault, which the table
-gives with its fix.
+Later reads of the landed macro found two more faults, which the table
+gives with their fixes.
 
 .. list-table::
    :header-rows: 1
@@ -366,6 +366,11 @@ gives with its fix.
      - critical
      - Finite DC gain through droop, a lead, more feed-forward.
      - limiter_pm_store 49.9 deg, limiter_ring 0.00093 (section 4).
+   * - R25
+     - Static falling threshold up to 1.218 V at ss, 85 C in mismatch.
+     - minor
+     - Reference legs 5.8 and 7.2 um.
+     - pgood_fall_hot 1.019 to 1.137 V; 0.865 to 1.137 V at six ends.
 
 2 Stage bench
 =============
@@ -412,9 +417,15 @@ bench's measurement, which moved the typical line by at most 0.02.
 3 Detector crossings
 ====================
 
-The detector's thresholds were also taken from DC sweeps with nominal
-devices at the crossings below, outside sign-off. The transient falling
-threshold of the pgood bench lies about 0.04 V below the DC value.
+The detector's static thresholds at the crossings below come from the
+pgood_static bench (0.1 V/ms) with nominal devices, on the schematic of
+the reference split of R25: ``signoff sim crossings/crossings.toml
+pgood_static --samples 0`` at ss_cold_low with ``--at temp=-20``, at
+ff_hot_high with ``--at temp=85`` and at sf and fs with ``--at
+temp=25``, and ``signoff sim signoff/fanrect.toml pgood_static
+--samples 0`` at slow with ``--at temp=85`` and at fast with ``--at
+temp=-20``. The pgood bench's 18 V/ms sweep reads the falling threshold
+about 0.04 V lower.
 
 .. list-table::
    :header-rows: 1
@@ -423,27 +434,27 @@ threshold of the pgood bench lies about 0.04 V below the DC value.
      - Rising (V)
      - Falling (V)
    * - ss, -20 C, low rhigh and cap
-     - 1.385
-     - 1.11
+     - 1.382
+     - 1.044
    * - ff, 85 C, high rhigh and cap
-     - 1.34
-     - 1.04
+     - 1.336
+     - 0.964
    * - ss, 85 C, high rhigh and cap
-     - 1.48
-     - 1.155
+     - 1.476
+     - 1.078
    * - ff, -20 C, low rhigh and cap
-     - 1.245
-     - 0.99
+     - 1.243
+     - 0.929
    * - sf, 25 C
-     - 1.39
-     - 1.10
+     - 1.385
+     - 1.033
    * - fs, 25 C
-     - 1.32
-     - 1.04
+     - 1.317
+     - 0.976
 
-The falling threshold at ss, 85 C leaves about 45 mV to the 1.20 V limit
-before mismatch, so that crossing needs a mismatch run before the
-corners count as closed.
+In 30 mismatch samples at ss, tt and ff at -20 and 85 C the falling
+threshold lies at 0.865 to 1.137 V and the rising one at 1.183 to
+1.539 V (doc/crossings.rst, section 2).
 
 4 Runs
 ======
@@ -458,13 +469,15 @@ The results in section 1 come from these runs, all on the schematic:
 - Copies of the design with the main bench's preset at 1.25 and 1.35 V
   (slow), and with 1 pF added on PGOOD in the harvest bench (sens at the
   three corners).
-- The stage bench (`make stage`) at the three corners, and the
-  detector's DC sweeps at the crossings ss and ff at both temperature
-  ends, sf and fs, in the detector's own scratch decks.
+- The stage bench (`make stage`) at the three corners.
 
 The third review's results (section 1.2) come from the clean-clone CI
 run of commit fc53783 (16.2 minutes on 8 cores), from the ``signoff sim`` runs that
 doc/design_failures.rst names in sections 3.18 to 3.22, 8 and 9, and from
 doc/records/match.rst and doc/records/tolerance.rst.
 
-The crossings of the other blocks and the extracted core were not run.
+R24's results come from the ``signoff sim`` runs that
+doc/design_failures.rst names in sections 3.23 to 3.25, and R25's and
+section 3's from the pgood_static runs named in section 3 and in
+doc/design_failures.rst, 2.11. The crossings of the other blocks are in
+doc/crossings.rst.

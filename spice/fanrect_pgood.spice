@@ -45,13 +45,17 @@ xfoot   foot   foot   vss    vss    sg13_hv_nmos w=32u  l=2u           $ 12 nA p
 * every VSTORE once the foot diode sets a floor of one threshold.
 
 * signal leg
-xsense  sig    tap    vss    vss    sg13_hv_nmos w=1.5u l=11.5u        $ sets the rising threshold
+xsense  sig    tap    vss    vss    sg13_hv_nmos w=1.5u l=11.5u        $ with the tap ratio sets both thresholds
 xsdiode sig    sig    vstore vstore sg13_hv_pmos w=3u   l=3u           $ matching against the wake delay
 xsmir   cmp    sig    vstore vstore sg13_hv_pmos w=3u   l=3u           $ equal to the diode
 
 * reference legs
-xref    cmp    foot   vss    vss    sg13_hv_nmos w=7u   l=2u           $ same length as the foot diode
-xrefhys cmp    foot   hys    vss    sg13_hv_nmos w=6u   l=2u           $ sets the hysteresis
+* Both legs, 13 um in all, set the rising threshold and xref alone the
+* falling one. The split centres the static falling threshold in 0.80 to
+* 1.20 V over ss, tt and ff at -20 and 85 C, where it spans 0.93 to
+* 1.08 V without mismatch and has a sigma of 26 to 31 mV.
+xref    cmp    foot   vss    vss    sg13_hv_nmos w=5.8u l=2u           $ same length as the foot diode
+xrefhys cmp    foot   hys    vss    sg13_hv_nmos w=7.2u l=2u           $ sets the hysteresis
 xhys    hys    trip   vss    vss    sg13_hv_nmos w=1u   l=0.45u        $ switch, minimum size
 
 * power-down clamp

@@ -84,16 +84,17 @@ regulator_sense --corner typ,slow,fast --samples 0` on the revised block of comm
 | load | at least 10.8 uA | 11.85 uA | slow, extracted | met |
 | sens | at least 1.0 uA | 3.71 uA | slow, extracted | met |
 | pgood_rise | 1.15 to 1.60 V | 1.315 to 1.470 V | 90 runs, schematic | met |
-| pgood_rise_nominal | 1.15 to 1.60 V | 1.363 to 1.401 V | 3 runs, schematic | met |
-| pgood_fall | 0.80 to 1.20 V | 0.931 to 1.134 V | 90 runs, schematic | met |
-| pgood_hyst | at least 150 mV | 305 mV | 90 runs, schematic | met |
+| pgood_rise_nominal | 1.15 to 1.60 V | 1.362 to 1.401 V | 3 runs, schematic | met |
+| pgood_fall | 0.80 to 1.20 V | 0.852 to 1.065 V | 90 runs, schematic | met |
+| pgood_fall_hot | 0.80 to 1.20 V | 1.019 to 1.137 V | ss at 85 C, 0.1 V/ms, 30 runs, schematic | met |
+| pgood_hyst | at least 150 mV | 368 mV | 90 runs, schematic | met |
 | wake | at most 500 cycles | 242 cycles | fast, extracted | met |
 | stress | at most 1.32 V | 1.706 V | slow, extracted | open |
 | pd_leak | at most 200 nA | 34.7 nA | fast, 85 C | met |
-| iq | at most 1000 nA | 361 nA | typ | met |
+| iq | at most 1000 nA | 353 nA | typ | met |
 | main_typ | at least 1.30 V | 1.466 V | typ, extracted | met |
 | main | at least 1.30 V | 1.345 V | slow, extracted | met |
-| startup | at most 4000 cycles | 2869 cycles | slow, extracted | met |
+| startup | at most 4000 cycles | 2868 cycles | slow, extracted | met |
 | limiter_pm | at least 45 deg | 85.4 deg | fast, 10 uA, on-chip store alone | met |
 | limiter_pm_store | at least 45 deg | 49.9 deg | typ, 1 nF outside, 10 uA | met |
 | limiter_ring | at most 0.1 | 0.00093 | slow, 1 uF outside | met |
@@ -103,7 +104,7 @@ regulator_sense --corner typ,slow,fast --samples 0` on the revised block of comm
 | pgood_edges | 0 edges | 0 | 90 runs | met |
 | startup_edges | 0 edges | 0 | every corner | met |
 | pd_release | at most 5 us | 1.28 us | slow | met |
-| collapse | 0.80 to 1.20 V | 0.936 V | fast, extracted | met |
+| collapse | 0.80 to 1.20 V | 0.887 V | fast, extracted | met |
 | collapse_open, collapse_edges | switch open, 0 edges | open, 0 | every corner | met |
 | clamp_leak | at most 50 nA | 32.5 nA | fast, 90 runs, schematic | met |
 | clamp_level | 1.60 to 1.95 V | 1.769 to 1.902 V | 90 runs, schematic | met |
@@ -119,7 +120,9 @@ The typical corner gives 13.68 uA at the load point (17.8 % from the available p
 at the sensitivity point. At the band edges the slow load current is 11.35 uA (902 MHz) and 11.26
 uA (928 MHz) (doc/records/match.rst). At slow, load and sens hold with either match element 2 %
 off, and with C_S 5 % off (10.95 uA when high), while L_P 5 % off loses the load row (10.04 uA
-low, 10.20 uA high) (doc/records/tolerance.rst). The shunt sense meets both clamp rows in every
+low, 10.20 uA high) (doc/records/tolerance.rst). On a 0.1 V/ms sweep, in 30 mismatch
+samples at tt, ss and ff at -20 and 85 C, PGOOD rises at 1.183 to 1.539 V and falls at 0.865
+to 1.137 V (doc/crossings.rst, section 2). The shunt sense meets both clamp rows in every
 mismatch sample, and its detune output trips 33.9 to 44.0 mV below the shunt's onset in every
 sample. Its loop keeps 49.9 deg at worst with 1 nF to 10 uF outside (limiter_pm_store), 49.8 deg
 at the corner crossings and 48.4 deg at worst in 30 mismatch samples a corner at 10 and 100 uA
@@ -238,12 +241,12 @@ any model bench run folder (its header.spice and cells.spice) and prints I_s, n,
 loss r, so the fit of a changed stage can be set beside the committed one.
 
 The model's figures agree with the transistor benches at the load and sensitivity points. It
-gives 13.56, 11.82 and 15.71 uA into the store at -10 dBm and 1.30 V (typ, slow, fast) against
-13.68, 11.85 and 16.03 uA from harvest in the CI run of section 3, 5.00 and 3.57 uA at -12 dBm and 1.60 V (typ, slow)
+gives 13.57, 11.82 and 15.73 uA into the store at -10 dBm and 1.30 V (typ, slow, fast) against
+13.68, 11.85 and 16.03 uA from harvest in the CI run of section 3, 5.01 and 3.57 uA at -12 dBm and 1.60 V (typ, slow)
 against 5.23 and 3.71 uA, and 17.6 % PCE at typ against 17.8 %. From rest at -10 dBm it holds
-VOUT at 1.484, 1.367 and 1.617 V (main bench 1.466 V at typ and 1.345 V at slow). The wake-up is
-the weakest part. The model raises PGOOD after 1738, 1982 and 1489 cycles (typ, slow, fast), and
-the startup bench took 2869 cycles at slow in the CI run of section 3. The core bench at slow gave 16.55 and 14.60 uA at
+VOUT at 1.485, 1.367 and 1.618 V (main bench 1.466 V at typ and 1.345 V at slow). The wake-up is
+the weakest part. The model raises PGOOD after 1736, 1982 and 1487 cycles (typ, slow, fast), and
+the startup bench took 2868 cycles at slow in the CI run of section 3. The core bench at slow gave 16.55 and 14.60 uA at
 0.6 and 0.9 V, against the model's 16.19 and 14.39 uA. The gap lies in the rest of the macro,
 which the model carries only as its idle current, so the model's start-up time reads about 30 %
 short at slow. The limiter's draw on a VSTORE ramp at the start's rate, once 4.7 uA near 1.2 V at
