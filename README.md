@@ -272,11 +272,12 @@ The targets are listed below.
 | `make tolerance` | doc/records/tolerance.rst | the load and sens points at slow with one match element at a time 2 % and 5 % low and high, each network in a copy of the tracked files |
 | `make match` | doc/records/match.rst | the search for the match whose lowest load current over typ, slow and fast at 902, 915 and 928 MHz is highest, in copies of the tracked files |
 
-`JOBS` (default 2) sets how many simulations run at once. The mc, stress-store, match and
-tolerance records were made again with the long-pair shunt sense (commits f6fc84a and f1f50a6),
-the mc record with `JOBS=7` and 30 stage samples, and the stress-store record gives 1.535 to 1.576
-V over the corners on the extracted core, with VSTORE ending at 1.73 to 1.87 V. The match and
-tolerance figures did not change.
+`JOBS` (default 2) sets how many simulations run at once. The wake and pd records were made
+on the present detector and limiter. The mc, stress-store, match and tolerance records were made
+with the long-pair shunt sense (commits f6fc84a and f1f50a6), before the limiter's droop and lead
+(commits a71ef8a and c41e959) and the detector's reference split (commit 6652caf), and were not
+made again. The mc record used `JOBS=7` and 30 stage samples, and the stress-store record gives
+1.535 to 1.576 V over the corners on the extracted core, with VSTORE ending at 1.73 to 1.87 V.
 
 `make plots` runs the harvest and stress sweeps on the extracted core at three corners and draws
 the datasheet's curves (`doc/pce.png`, `doc/store_current.png`, `doc/wake.png` and
