@@ -168,12 +168,16 @@ resistor and capacitor corners that make each one worst.
 
 The table gives every row of the specification and of the project's
 own configuration, with its limit and the worst figure over the typ,
-slow and fast corners. Every figure but the two regulator block rows
-comes from the clean-clone CI run of commit fc53783 (``make test``,
-which runs ``signoff run`` on both configurations), with 30 fixed-seed
-mismatch samples a corner where a row asks for them. The regulator rows
-come from ``signoff sim`` of their benches on the revised block of
-commit b00ab5a. "Extracted" marks the drawn core after extraction,
+slow and fast corners. Every figure but stress, regulator_step and the
+two regulator block rows comes from the clean-clone CI run of commit
+3a4cec5 (``make test``, which runs ``signoff run`` on both
+configurations), with 30 fixed-seed mismatch samples a corner where a
+row asks for them. In that run no stress run and neither regulator_step
+run from rest at typ and slow finished within its bench's time (6 and 8
+minutes); their figures come from the same decks at that commit, run by
+ngspice without a time limit, and regulator_step's other four from the CI run.
+The regulator rows come from ``signoff sim`` of their benches on the
+revised block of commit b00ab5a. "Extracted" marks the drawn core after extraction,
 with the other blocks from their schematics. "Schematic" marks a block
 bench of the detector or the limiter alone, and "regulator block" the
 RF regulator's schematic on a reduced deck with the extracted stage.
@@ -189,12 +193,12 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - Status
    * - load (1.30 V, -10 dBm, switch closed)
      - at least 10.8 uA
-     - 11.85 uA
+     - 11.86 uA
      - slow, extracted
      - met
    * - sens (1.60 V, -12 dBm, switch open)
      - at least 1.0 uA
-     - 3.71 uA
+     - 3.72 uA
      - slow, extracted
      - met
    * - pgood_rise
@@ -324,7 +328,7 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - met
    * - overvolt (3.0 V, no RF)
      - at most 3.0 mA
-     - 2.47 mA
+     - 2.48 mA
      - fast, extracted
      - met
    * - stage_drop2 (diode 1 less diode 2)
@@ -339,8 +343,8 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - missed
    * - regulator_step (0 dBm restored or from rest)
      - at most 1.32 V
-     - 1.671 V
-     - typ, from rest, extracted
+     - 1.706 V
+     - slow, from rest, extracted
      - missed
    * - regulator_trip (1.30 and 1.75 V)
      - 20 to 45 mV
@@ -359,7 +363,7 @@ RF regulator's schematic on a reduced deck with the extracted stage.
      - met
 
 The typical corner gives 13.68 uA at the load point, 17.8 % of the
-available power, and 5.23 uA at the sensitivity point. On a 0.1 V/ms
+available power, and 5.24 uA at the sensitivity point. On a 0.1 V/ms
 sweep, in 30 mismatch samples at tt, ss and ff at -20 and 85 C, PGOOD
 rises at 1.183 to 1.539 V and falls at 0.865 to 1.137 V
 (doc/crossings.rst, section 2). Over the corners

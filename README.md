@@ -70,19 +70,23 @@ The RF regulator that the stress row needs is designed but not placed in the mac
 ## 3 Results
 
 The table gives each row with its limit and the worst figure over the corners. Every figure but
-the two regulator block rows comes from the clean-clone CI run of commit fc53783 (`signoff run` on
-both configurations, the typical, slow and fast corners, with 30 fixed-seed mismatch samples a
-corner where a row asks for them). The load, sens, pce, model_agreement and core_load figures and
+stress, regulator_step and the two regulator block rows comes from the clean-clone CI run of commit
+3a4cec5 (`signoff run` on both configurations, the typical, slow and fast corners, with 30
+fixed-seed mismatch samples a corner where a row asks for them). In that run no stress run and
+neither regulator_step run from rest at typ and slow finished within its bench's time (6 and 8
+minutes), so those rows have no figure there. Their figures come from the same decks at that commit,
+run by ngspice without a time limit (8.3 to 9.4 minutes a stress run, alone), and regulator_step's
+other four figures from the CI run. The load, sens, pce, model_agreement and core_load figures and
 every whole-macro bench use the extracted core. The PGOOD rows, the clamp rows, overvolt and the
-limiter loop simulate the detector and the limiter from their schematics. The regulator rows run
-the regulator block from its schematic on reduced decks with the extracted stage, because it is
-not placed in the macro. Their figures come from `signoff sim signoff/fanrect.toml regulator_trip
+limiter loop simulate the detector and the limiter from their schematics. The regulator rows run the
+regulator block from its schematic on reduced decks with the extracted stage, because it is not
+placed in the macro. Their figures come from `signoff sim signoff/fanrect.toml regulator_trip
 regulator_sense --corner typ,slow,fast --samples 0` on the revised block of commit b00ab5a.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
-| load | at least 10.8 uA | 11.85 uA | slow, extracted | met |
-| sens | at least 1.0 uA | 3.71 uA | slow, extracted | met |
+| load | at least 10.8 uA | 11.86 uA | slow, extracted | met |
+| sens | at least 1.0 uA | 3.72 uA | slow, extracted | met |
 | pgood_rise | 1.15 to 1.60 V | 1.315 to 1.470 V | 90 runs, schematic | met |
 | pgood_rise_nominal | 1.15 to 1.60 V | 1.362 to 1.401 V | 3 runs, schematic | met |
 | pgood_fall | 0.80 to 1.20 V | 0.852 to 1.065 V | 90 runs, schematic | met |
@@ -108,15 +112,15 @@ regulator_sense --corner typ,slow,fast --samples 0` on the revised block of comm
 | collapse_open, collapse_edges | switch open, 0 edges | open, 0 | every corner | met |
 | clamp_leak | at most 50 nA | 32.5 nA | fast, 90 runs, schematic | met |
 | clamp_level | 1.60 to 1.95 V | 1.769 to 1.902 V | 90 runs, schematic | met |
-| overvolt | at most 3.0 mA | 2.47 mA | fast | met |
+| overvolt | at most 3.0 mA | 2.48 mA | fast | met |
 | stage_drop2 | at most 82 mV | 77.3 mV | slow, extracted stage | met |
 | stress_held | at most 1.32 V | 1.901 V (1.353 V at best) | slow, 3.0 V held, extracted | open |
-| regulator_step | at most 1.32 V | 1.671 V | typ, from rest, extracted | open |
+| regulator_step | at most 1.32 V | 1.706 V | slow, from rest, extracted | open |
 | regulator_trip | 20 to 45 mV | 22.2 to 43.1 mV | 1.30 and 1.75 V, regulator block | met |
 | regulator_sense | at most 2 cycles | no figure, the held value moves 2.4 to 16.6 mV for a 45 mV step | regulator block | open |
 | core_load (rectifier.toml) | at least 10.8 uA | 12.04 uA | slow, extracted | met |
 
-The typical corner gives 13.68 uA at the load point (17.8 % from the available power) and 5.23 uA
+The typical corner gives 13.68 uA at the load point (17.8 % from the available power) and 5.24 uA
 at the sensitivity point. At the band edges the slow load current is 11.35 uA (902 MHz) and 11.26
 uA (928 MHz) (doc/records/match.rst). At slow, load and sens hold with either match element 2 %
 off, and with C_S 5 % off (10.95 uA when high), while L_P 5 % off loses the load row (10.04 uA
@@ -138,7 +142,7 @@ Note 9.12 shows why this average comparison cannot hold its window in mismatch. 
 stress_held at every corner and level (1.313 V at worst), but it broke clamp_leak in mismatch,
 cost 4 to 6 % of load after a new match and missed regulator_step and stress, so it stays out of
 the macro. The three planted faults are caught: the selector slip by stage_drop2 (88.2 mV against
-at most 82 mV at slow), the PGOOD tap by pgood_rise_nominal (0.999 to 1.059 V against 1.15 to 1.60
+at most 82 mV at slow), the PGOOD tap by pgood_rise_nominal (0.998 to 1.058 V against 1.15 to 1.60
 V), both in the faults group of the same CI run, and the missing well contact by LVS of the core.
 
 Open rows and parts not yet built are listed, with their best figure and reason, in
@@ -154,9 +158,9 @@ also takes the drawn core through DRC, LVS and extraction. Only a run whose
 last line is SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the
 last line is SIGNOFF OPEN.
 
-The clean-clone `.ci/run` of commit fc53783 took 16.2 minutes (974 s) on 8 cores. Its fanrect
-spec group took 15.3 minutes (918 s) and its faults group 20 s, and the unit tests, the layout
-build and the rectifier configuration took the rest (rectifier DRC 5 s, spec 13 s, faults 3 s).
+The clean-clone `.ci/run` of commit 3a4cec5 took 47.5 minutes (2849 s) on 8 cores. Its fanrect
+spec group took 45.1 minutes (2708 s) and its faults group 60 s, and the unit tests, the layout
+build and the rectifier configuration took the rest (rectifier DRC 13 s, spec 32 s, faults 6 s).
 
 ## 5 Set-up
 
@@ -240,18 +244,18 @@ record takes the current at 0.15 V, which is the smaller one. The `stage` comman
 any model bench run folder (its header.spice and cells.spice) and prints I_s, n, k and the stage
 loss r, so the fit of a changed stage can be set beside the committed one.
 
-The model's figures agree with the transistor benches at the load and sensitivity points. It
-gives 13.57, 11.82 and 15.73 uA into the store at -10 dBm and 1.30 V (typ, slow, fast) against
-13.68, 11.85 and 16.03 uA from harvest in the CI run of section 3, 5.01 and 3.57 uA at -12 dBm and 1.60 V (typ, slow)
-against 5.23 and 3.71 uA, and 17.6 % PCE at typ against 17.8 %. From rest at -10 dBm it holds
-VOUT at 1.485, 1.367 and 1.618 V (main bench 1.466 V at typ and 1.345 V at slow). The wake-up is
-the weakest part. The model raises PGOOD after 1736, 1982 and 1487 cycles (typ, slow, fast), and
-the startup bench took 2868 cycles at slow in the CI run of section 3. The core bench at slow gave 16.55 and 14.60 uA at
-0.6 and 0.9 V, against the model's 16.19 and 14.39 uA. The gap lies in the rest of the macro,
-which the model carries only as its idle current, so the model's start-up time reads about 30 %
-short at slow. The limiter's draw on a VSTORE ramp at the start's rate, once 4.7 uA near 1.2 V at
-slow, is now 1.3 uA there (doc/design_failures.rst, 3.21 and 3.25), and the rest of the gap was
-not traced (6.5 there).
+The model's figures agree with the transistor benches at the load and sensitivity points. It gives
+13.57, 11.82 and 15.73 uA into the store at -10 dBm and 1.30 V (typ, slow, fast) against 13.68,
+11.86 and 16.04 uA from harvest in the CI run of section 3, 5.01 and 3.57 uA at -12 dBm and 1.60 V
+(typ, slow) against 5.24 and 3.72 uA, and 17.6 % PCE at typ against 17.8 %. From rest at -10 dBm it
+holds VOUT at 1.485, 1.367 and 1.618 V (main bench 1.466 V at typ and 1.345 V at slow). The wake-up
+is the weakest part. The model raises PGOOD after 1736, 1982 and 1487 cycles (typ, slow, fast), and
+the startup bench took 2868 cycles at slow in the CI run of section 3. The core bench at slow gave
+16.55 and 14.60 uA at 0.6 and 0.9 V, against the model's 16.19 and 14.39 uA. The gap lies in the
+rest of the macro, which the model carries only as its idle current, so the model's start-up time
+reads about 30 % short at slow. The limiter's draw on a VSTORE ramp at the start's rate, once 4.7 uA
+near 1.2 V at slow, is now 1.3 uA there (doc/design_failures.rst, 3.21 and 3.25), and the rest of
+the gap was not traced (6.5 there).
 
 ## 7 Records
 
