@@ -27,6 +27,8 @@ rpd     pdrive pd     1k
 
 * sweep in V and ms: fast to 1.0 V, slowly to 1.8 V, fast back to
 * 1.45 V, slowly to 0.7 V
+* slope copies rate because signoff refuses to set a parameter in a
+* deck that does not name it in braces.
 .param  rate  = 0.1
 .param  slope = {rate}
 .param  t1    = 0.1m

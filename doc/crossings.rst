@@ -92,8 +92,8 @@ pgood bench's 18 V/ms sweep.
 
 The pd_leak row forces 85 C, so pd_leak was not taken cold.
 
-The static thresholds come from the pgood_static bench (0.1 V/ms), with
-30 mismatch samples at each process corner at both ends of -20 to 85 C,
+The static thresholds come from the pgood_static bench (0.1 V/ms) on the
+detector's schematic, with 30 mismatch samples at each process corner at both ends of -20 to 85 C,
 each with its own corner's passives: ``signoff sim signoff/fanrect.toml
 pgood_static --corner typ,slow,fast --at temp=-20,85 -j 5``. Every one
 of the 180 runs lies within the specification's limits for both

@@ -166,21 +166,22 @@ resistor and capacitor corners that make each one worst.
 5 Electrical characteristics
 ============================
 
-The table gives every row of the specification and of the project's
-own configuration, with its limit and the worst figure over the typ,
-slow and fast corners. Every figure but stress, regulator_step and the
-two regulator block rows comes from the clean-clone CI run of commit
-3a4cec5 (``make test``, which runs ``signoff run`` on both
-configurations), with 30 fixed-seed mismatch samples a corner where a
-row asks for them. In that run no stress run and neither regulator_step
-run from rest at typ and slow finished within its bench's time (6 and 8
-minutes); their figures come from the same decks at that commit, run by
-ngspice without a time limit, and regulator_step's other four from the CI run.
-The regulator rows come from ``signoff sim`` of their benches on the
-revised block of commit b00ab5a. "Extracted" marks the drawn core after extraction,
-with the other blocks from their schematics. "Schematic" marks a block
-bench of the detector or the limiter alone, and "regulator block" the
-RF regulator's schematic on a reduced deck with the extracted stage.
+The table gives every row of the specification and of the project's own
+configuration, with its limit and the worst figure over the typ, slow
+and fast corners. Every figure but stress, regulator_step and the two
+regulator block rows comes from the clean-clone CI run of commit 3a4cec5
+(``make test``, which runs ``signoff run`` on both configurations), with
+30 fixed-seed mismatch samples a corner where a row asks for them. In
+that run no stress run and neither regulator_step run from rest at typ
+and slow finished within its bench's time (6 and 8 minutes); their
+figures come from the same decks at that commit, run by ngspice without
+a time limit, and regulator_step's other four from the CI run. The
+regulator rows come from ``signoff sim`` of their benches on the revised
+block of commit b00ab5a. "Extracted" marks the drawn core after
+extraction, with the other blocks from their schematics. "Schematic"
+marks a block bench of the detector or the limiter alone, and "regulator
+block" the RF regulator's schematic on a reduced deck with the extracted
+stage.
 
 .. list-table::
    :header-rows: 1

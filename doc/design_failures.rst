@@ -220,7 +220,8 @@ each of ss, tt and ff at -20 and 85 C (``signoff sim
 signoff/fanrect.toml pgood_static --corner typ,slow,fast --at
 temp=-20,85``) the falling threshold lies at 0.865 to 1.137 V, the rising
 one at 1.183 to 1.539 V and the hysteresis at 281.8 mV or more. The larger
-hysteresis lowers the collapse figure at fast from 0.936 to 0.887 V.
+hysteresis lowers the collapse figure at fast from 0.936 to 0.887 V
+(collapse bench, extracted core, clean-clone CI run of commit 3a4cec5).
 
 3 Limiter
 =========
