@@ -54,7 +54,9 @@ referred to VSTORE.
    * - PD
      - input
      - Power-down, active high. A bleed returns a released pin low, so
-       an unpowered controller leaves the macro running.
+       an unpowered controller leaves the macro running. The release
+       time grows with the load on the pin, and with 0.2 pF there it
+       exceeds 5 us at slow (failing).
    * - PGOOD
      - output
      - High from the rising threshold down to the falling threshold,
@@ -139,6 +141,16 @@ taken at 915 MHz.
      - 120
      -
      - kohm
+   * - Capacitance on VOUT without an external store (rows main and
+       startup)
+     -
+     - 10
+     - fF
+
+The switch shares the store's charge with any load capacitance as it
+closes, and with 50 pF on VOUT and the on-chip store alone PGOOD falls
+again at slow (failing), so a larger load capacitance needs an external
+store.
 
 The corners of section 5 are the kit's process corners with the
 resistor and capacitor corners that make each one worst.
@@ -227,7 +239,7 @@ stage.
      - 368 mV
      - slow, schematic
      - met
-   * - wake (from 1.65 V, -10 dBm)
+   * - wake (PD released on a settled 1.65 V store, -10 dBm)
      - at most 500 cycles
      - 242 cycles
      - fast, extracted
@@ -302,12 +314,12 @@ stage.
      - 0
      - every corner, extracted
      - met
-   * - pd_release
+   * - pd_release (driver released, no load on PD)
      - at most 5 us
      - 1.28 us
      - slow, extracted
      - met
-   * - collapse
+   * - collapse (detector settled at 1.5 V)
      - 0.80 to 1.20 V
      - 0.887 to 0.966 V
      - fast and typ, extracted
@@ -367,7 +379,9 @@ The typical corner gives 13.68 uA at the load point, 17.8 % of the
 available power, and 5.24 uA at the sensitivity point. On a 0.1 V/ms
 sweep, in 30 mismatch samples at tt, ss and ff at -20 and 85 C, PGOOD
 rises at 1.183 to 1.539 V and falls at 0.865 to 1.137 V
-(doc/crossings.rst, section 2). Over the corners
+(doc/crossings.rst, section 2). After a start from an empty store the
+falling-edge boost does not act, so when 120 kohm drains the on-chip
+store PGOOD falls below 0.80 V at slow (failing). Over the corners
 and 30 mismatch samples a corner the limiter clamps at 1.769 to 1.902 V
 at 0.5 mA and draws 32.5 nA or less at 1.60 V. The clamp droops by
 about 0.11 V from 1 uA to 0.5 mA. Its loop keeps at least 49.9 deg of
@@ -418,7 +432,8 @@ again, because the RF regulator that it would show is not placed.
    Largest voltage between two terminals of a rectifier device during an
    800-cycle start from an empty store, VOUT open, with the
    storage-node limiter alone. At -12 and -8 dBm the store has not
-   reached its final level within the run.
+   reached its final level within the run. The 800-cycle runs end
+   before the store's peak.
 
 7 Matching network
 ==================
@@ -538,10 +553,9 @@ Placed on a branch, it held stress_held at 0.82 to 1.31 V at every
 corner and level, but it raised the limiter's current at 1.60 V above
 50 nA in 10 of 90 mismatch samples, took 4 to 6 % of the load current
 after a new match, and missed regulator_step and stress. It is therefore
-not placed (section 11). The integrator must keep the
-available power at or below about -5 dBm, where the largest device
-voltage stays under 1.32 V at every corner (figure above), until the
-regulator is in place.
+not placed (section 11). Unloaded, the largest device voltage also
+exceeds 1.32 V at -5 and -7 dBm (failing), so no input level is given as
+safe for the rectifier until the regulator is in place.
 
 With VSTORE held above the clamp by an external store, the limiter
 draws 2.1 to 2.5 mA at 3.0 V without RF (row overvolt, at most 3.0 mA).

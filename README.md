@@ -35,7 +35,7 @@ The macro's pins are listed below. Logic levels of PD and PGOOD are referred to 
 | RF     | input     | Rectifier input behind the external L-match, whose shunt inductor is its DC path to VSS. |
 | VSTORE | inout     | Storage node, 0.8 to 3.0 V, with 20 pF on chip. An external storage capacitor may be added. |
 | VOUT   | output    | Switched load output. |
-| PD     | input     | Power-down, active high. A bleed of 15 to 20 nA (1.5 V, 85 C, detector-level schematic transients) returns a released pin low, so an unpowered controller leaves the macro running. |
+| PD     | input     | Power-down, active high. A bleed of 15 to 20 nA (1.5 V, 85 C, detector-level schematic transients) returns a released pin low, so an unpowered controller leaves the macro running. The release time grows with the load on the pin, and with 0.2 pF there it exceeds 5 us at slow (failing). |
 | PGOOD  | output    | High from the rising threshold down to the falling threshold, held low while the divider carries no current, and forced low by PD. |
 | VSS    | ground    | Substrate and return. |
 
@@ -92,7 +92,7 @@ regulator_sense --corner typ,slow,fast --samples 0` on the revised block of comm
 | pgood_fall | 0.80 to 1.20 V | 0.852 to 1.065 V | 90 runs, schematic | met |
 | pgood_fall_hot | 0.80 to 1.20 V | 1.019 to 1.137 V | ss at 85 C, 0.1 V/ms, 30 runs, schematic | met |
 | pgood_hyst | at least 150 mV | 368 mV | 90 runs, schematic | met |
-| wake | at most 500 cycles | 242 cycles | fast, extracted | met |
+| wake (PD released on a settled 1.65 V store, -10 dBm) | at most 500 cycles | 242 cycles | fast, extracted | met |
 | stress | at most 1.32 V | 1.706 V | slow, extracted | open |
 | pd_leak | at most 200 nA | 34.7 nA | fast, 85 C | met |
 | iq | at most 1000 nA | 353 nA | typ | met |
@@ -107,8 +107,8 @@ regulator_sense --corner typ,slow,fast --samples 0` on the revised block of comm
 | mc_sens (stretch) | at least 0.95 | 0 of 100 | slow, -20 C, extracted | missed |
 | pgood_edges | 0 edges | 0 | 90 runs | met |
 | startup_edges | 0 edges | 0 | every corner | met |
-| pd_release | at most 5 us | 1.28 us | slow | met |
-| collapse | 0.80 to 1.20 V | 0.887 V | fast, extracted | met |
+| pd_release (driver released, no load on PD) | at most 5 us | 1.28 us | slow | met |
+| collapse (detector settled at 1.5 V) | 0.80 to 1.20 V | 0.887 V | fast, extracted | met |
 | collapse_open, collapse_edges | switch open, 0 edges | open, 0 | every corner | met |
 | clamp_leak | at most 50 nA | 32.5 nA | fast, 90 runs, schematic | met |
 | clamp_level | 1.60 to 1.95 V | 1.769 to 1.902 V | 90 runs, schematic | met |
@@ -126,7 +126,9 @@ uA (928 MHz) (doc/records/match.rst). At slow, load and sens hold with either ma
 off, and with C_S 5 % off (10.95 uA when high), while L_P 5 % off loses the load row (10.04 uA
 low, 10.20 uA high) (doc/records/tolerance.rst). On a 0.1 V/ms sweep, in 30 mismatch
 samples at tt, ss and ff at -20 and 85 C, PGOOD rises at 1.183 to 1.539 V and falls at 0.865
-to 1.137 V (doc/crossings.rst, section 2). The shunt sense meets both clamp rows in every
+to 1.137 V (doc/crossings.rst, section 2). After a start from an empty store the falling-edge boost
+does not act, so when 120 kohm drains the on-chip store PGOOD falls below 0.80 V at slow (failing).
+The shunt sense meets both clamp rows in every
 mismatch sample, and its detune output trips 33.9 to 44.0 mV below the shunt's onset in every
 sample. Its loop keeps 49.9 deg at worst with 1 nF to 10 uF outside (limiter_pm_store), 49.8 deg
 at the corner crossings and 48.4 deg at worst in 30 mismatch samples a corner at 10 and 100 uA
