@@ -381,10 +381,16 @@ sweep, in 30 mismatch samples at tt, ss and ff at -20 and 85 C, PGOOD
 rises at 1.183 to 1.539 V and falls at 0.865 to 1.137 V
 (doc/crossings.rst, section 2). After a start from an empty store the
 falling-edge boost does not act, so when 120 kohm drains the on-chip
-store PGOOD falls below 0.80 V at slow (failing). Over the corners
-and 30 mismatch samples a corner the limiter clamps at 1.769 to 1.902 V
-at 0.5 mA and draws 32.5 nA or less at 1.60 V. The clamp droops by
-about 0.11 V from 1 uA to 0.5 mA. Its loop keeps at least 49.9 deg of
+store PGOOD falls below 0.80 V at slow (failing). From a store charged
+within nanoseconds with the other nodes at rest, the shunt conducts
+while the limiter's sense settles, and at ss and 85 C the switch closes
+after more than 500 cycles (failing). The cases marked failing in this
+datasheet were not run here: their figures come from the reports that
+added them, and no bench of the project repeats those conditions yet.
+Over the corners and 30 mismatch samples a corner the limiter clamps at
+1.769 to 1.902 V at 0.5 mA and draws 32.5 nA or less at 1.60 V. The
+clamp droops by about 0.11 V from 1 uA to 0.5 mA. Its loop keeps at
+least 49.9 deg of
 phase margin from 10 to 500 uA with the on-chip store alone or with
 1 nF to 10 uF outside (limiter_pm and limiter_pm_store), and a kick of
 its feed with 10 nF to 1 uF outside dies away (limiter_ring). At the

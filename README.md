@@ -128,10 +128,14 @@ low, 10.20 uA high) (doc/records/tolerance.rst). On a 0.1 V/ms sweep, in 30 mism
 samples at tt, ss and ff at -20 and 85 C, PGOOD rises at 1.183 to 1.539 V and falls at 0.865
 to 1.137 V (doc/crossings.rst, section 2). After a start from an empty store the falling-edge boost
 does not act, so when 120 kohm drains the on-chip store PGOOD falls below 0.80 V at slow (failing).
-The shunt sense meets both clamp rows in every
-mismatch sample, and its detune output trips 33.9 to 44.0 mV below the shunt's onset in every
-sample. Its loop keeps 49.9 deg at worst with 1 nF to 10 uF outside (limiter_pm_store), 49.8 deg
-at the corner crossings and 48.4 deg at worst in 30 mismatch samples a corner at 10 and 100 uA
+From a store charged within nanoseconds with the other nodes at rest, the shunt conducts while the
+limiter's sense settles, and at ss and 85 C the switch closes after more than 500 cycles (failing).
+The cases marked failing in this README were not run here: their figures come from the reports that
+added them, and no bench of the project repeats those conditions yet. The shunt sense meets both
+clamp rows in every mismatch sample, and its detune output trips 33.9 to 44.0 mV below the
+shunt's onset in every sample. Its loop keeps 49.9 deg at worst with 1 nF to 10 uF outside
+(limiter_pm_store), 49.8 deg at the corner crossings and 48.4 deg at worst in 30 mismatch
+samples a corner at 10 and 100 uA
 (doc/crossings.rst, section 4). The price is a droop of about 0.11 V from 1 uA to 0.5 mA, which
 continues above it (doc/design_failures.rst, 3.23 to 3.25). The stress row stays open. The pass
 devices drop 0.72 to 0.85 V at the 0 dBm peak current, so a diode sees more than 1.32 V before
